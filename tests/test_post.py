@@ -1,0 +1,128 @@
+import numpy as np
+import pytest
+
+from liras import post
+from liras.conversion import find_conversions
+from liras.measure import MeasureError
+from liras.raw import RawError, Waveform, read_raw
+
+from .synthetic import ideal_run, raw_header_only, write_binary_raw
+
+NAMES = ["sample", "start", "done", "won", "xcore.clk", "xcore.vsense", "vlow_int", "vdd",
+         "valid", "invalid", "rail_src", "vlow_src"] + [f"code{bit}" for bit in range(8)]
+
+
+def figures(capsys):
+    printed = {}
+    for line in capsys.readouterr().out.splitlines():
+        if " = " in line:
+            name, value = line.split(" = ")
+            printed[name] = float(value)
+    return printed
+
+
+def test_conversion_of_an_ideal_converter():
+    wave, expected = ideal_run([1.15])
+    (result,) = find_conversions(wave)
+    assert result.rounds == expected[0]["rounds"] == round(np.log(1.15 / 0.7) / -np.log(1 - 0.0072) + 0.5)
+    assert result.code == expected[0]["code"]
+    assert result.won_pulses == expected[0]["rounds"]
+    assert result.tconv == pytest.approx(expected[0]["done"] - expected[0]["start"], abs=10e-12)
+    assert result.energy == pytest.approx(1.2e-3 * 500e-9, rel=1e-3)
+    assert np.mean(result.k_rounds) == pytest.approx(0.0072, rel=1e-6)
+    assert result.round_times == pytest.approx(np.full(len(result.round_times), 2e-9), abs=10e-12)
+
+
+def test_conv_figures(capsys):
+    wave, expected = ideal_run([1.15])
+    post.conv(wave)
+    printed = figures(capsys)
+    assert printed["code_error"] == 0
+    assert printed["code"] == expected[0]["rounds"]
+    assert printed["tconv_ns"] == pytest.approx((expected[0]["done"] - expected[0]["start"]) * 1e9, abs=0.01)
+    assert printed["energy_pj"] == pytest.approx(600, rel=1e-3)
+
+
+def test_conv_catches_a_counter_off_by_one(capsys):
+    wave, _ = ideal_run([1.15], drop_code=-1)
+    post.conv(wave)
+    printed = figures(capsys)
+    assert printed["code_error"] == -1
+    assert printed["counter_error"] == -1
+
+
+def test_conv_samples_at_the_rising_launch():
+    wave, expected = ideal_run([1.0])
+    vectors = dict(wave.vectors)
+    vectors["xcore.clk"] = wave.vectors["xcore.clk"].max() - wave.vectors["xcore.clk"]
+    vectors["xcore.clk"][: int(130e-9 / 5e-12)] = 0
+    (swapped,) = find_conversions(Waveform(vectors))
+    assert swapped.rounds != expected[0]["rounds"]
+
+
+def test_conv_without_done_fails():
+    wave, _ = ideal_run([1.0])
+    vectors = dict(wave.vectors)
+    vectors["done"] = np.zeros_like(wave.time)
+    with pytest.raises(MeasureError, match="done never rose"):
+        find_conversions(Waveform(vectors))
+
+
+def test_codes_figures(capsys):
+    wave, expected = ideal_run(post.CODE_RAILS, k=0.0072, vlow=0.695)
+    post.codes(wave)
+    printed = figures(capsys)
+    codes = [item["code"] for item in expected]
+    assert printed["min_code_step"] == min(np.diff(codes))
+    assert printed["step_max_mv"] == pytest.approx(94 / min(np.diff(codes)), rel=1e-3)
+    assert printed["relation_error_codes"] <= 1
+    assert printed["k_fit"] == pytest.approx(0.0072, rel=0.02)
+    assert printed["step_at_1v32_mv"] == pytest.approx(1320 * 0.0072 * (1 - 1.5 * 0.0072), rel=1e-3)
+
+
+def test_codes_needs_six_conversions():
+    wave, _ = ideal_run([0.85, 1.32])
+    with pytest.raises(MeasureError, match="2 conversions"):
+        post.codes(wave)
+
+
+def test_power_of_a_constant_supply(capsys):
+    wave, _ = ideal_run([1.2, 1.2, 1.2, 1.2], supply_ma=0.05)
+    post.power(wave)
+    printed = figures(capsys)
+    assert printed["total_uw"] == pytest.approx(60, rel=1e-3)
+    assert printed["vdd_uw"] == pytest.approx(60, rel=1e-3)
+
+
+def test_raw_round_trip(tmp_path):
+    wave, _ = ideal_run([1.0])
+    path = tmp_path / "conv.raw"
+    write_binary_raw(path, wave, NAMES)
+    again = read_raw(path)
+    assert np.array_equal(again["xcore.vsense"], wave["xcore.vsense"])
+    assert np.array_equal(again.time, wave.time)
+
+
+def test_raw_missing_and_garbled(tmp_path):
+    with pytest.raises(RawError):
+        read_raw(tmp_path / "absent.raw")
+    short = tmp_path / "short.raw"
+    raw_header_only(short)
+    with pytest.raises(RawError, match="bytes of data"):
+        read_raw(short)
+    text = tmp_path / "text.raw"
+    text.write_text("this is no raw file\n")
+    with pytest.raises(RawError):
+        read_raw(text)
+
+
+def test_main_fails_on_a_missing_file(tmp_path):
+    assert post.main(["conv", str(tmp_path / "none.raw")]) == 1
+
+
+def test_main_reads_the_run_folder(tmp_path, monkeypatch, capsys):
+    wave, _ = ideal_run([1.15])
+    write_binary_raw(tmp_path / "conv.raw", wave, NAMES + ["i(vdd)", "i(vrail)", "i(vlow)"])
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["conv"]) == 0
+    assert figures(capsys)["code_error"] == 0
