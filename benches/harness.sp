@@ -1,3 +1,15 @@
+.include spice/sample_switch.sp
+.include spice/launch.sp
+.include spice/chain_pair.sp
+.include spice/shifter_pair.sp
+.include spice/mutex.sp
+.include spice/c_element.sp
+.include spice/sr_latch.sp
+.include spice/nor2.sp
+.include spice/inv.sp
+.include spice/handshake.sp
+.include spice/liras_core.sp
+
 * supplies ramp from 0 while the logic holds start low
 vdd vdd 0 pwl(0 0 10n {vdd})
 vdd_logic vdd_logic 0 pwl(0 0 10n {vdd})
@@ -32,3 +44,8 @@ xcore vdd 0 vrail vlow_int sample start won done liras_core
 * logic input loads
 cwon won 0 2f
 cdone done 0 2f
+
+* saved for the measurements
+.save v(vdd) v(rail_src) v(vlow_src) v(vlow_int) v(sample) v(start) v(done) v(won)
++ v(xcore.clk) v(xcore.vsense) v(valid) v(invalid) v(code0) v(code1) v(code2) v(code3)
++ v(code4) v(code5) v(code6) v(code7) i(vdd) i(vrail) i(vlow)

@@ -37,8 +37,8 @@ vlow vlow_src 0 pwl(0 0 10n 0.70)
 rlow vlow_src vlow_int 1k
 
 * sample and start from the bench, through the logic's buffers
-vsample sample_src 0 pwl(0 0 15n 0 15.05n {{vdd}} 115n {{vdd}} 115.05n 0)
-vstart start_src 0 pwl(0 0 140n 0 140.05n {{vdd}})
+vsample sample_src 0 pwl(0 0 15n 0 15.05n {{vdd}} 55n {{vdd}} 55.05n 0)
+vstart start_src 0 pwl(0 0 80n 0 80.05n {{vdd}})
 rsample sample_src sample_in 100
 rstart start_src start_in 100
 xbuf1 sample_in sample_b vdd_logic 0 inv

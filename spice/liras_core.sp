@@ -2,12 +2,15 @@
 
 * sampling
 xswitch vrail vsense sample vdd vss sample_switch
-* 1.1 pF sets k near 0.0072 against the chain's switched capacitance
-xcsense vsense vss cap_cmim w=27.08u l=27.08u
+* 2.1 pF sets k near 0.0072 against the 15 fF that the sense chain, its
+* shifter and their wires switch each round
+xcsense vsense vss cap_cmim w=37.5u l=37.5u
 
 * reference decoupling
-* 5 pF against the outside 1 kOhm keeps the per-round ripple near 1 mV
-xcdec vlow vss cap_cmim w=57.7u l=57.7u
+* equal to Csense, so that both chain supplies dip alike while the edges race
+* (a 5 pF Cdec left the sense supply dipping more and moved the crossing
+* 2.9 mV above vlow_int)
+xcdec vlow vss cap_cmim w=37.5u l=37.5u
 
 * launch and chains
 xlaunch clk ln vrail vdd vss launch

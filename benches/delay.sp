@@ -1,0 +1,127 @@
+LIRAS front end, sense minus reference path delay
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
+.temp 27
+.param vdd=1.2
+.param vrail_v=1.2 vsense_v=0.7 vlow_v=0.7
+
+.include spice/launch.sp
+.include spice/chain_pair.sp
+.include spice/shifter_pair.sp
+
+.options method=gear reltol=1e-4
+
+* supplies
+vcore core_source 0 {vdd}
+rcore core_source vdd 10
+ccore vdd 0 100p
+vrail rail_source 0 {vrail_v}
+rrail rail_source vrail 10
+crail vrail 0 100p
+vsense sense_source 0 {vsense_v}
+rsense sense_source vsense 10
+csense vsense 0 100p
+vlow low_source 0 {vlow_v}
+rlow low_source vlow_int 10
+clow vlow_int 0 100p
+
+* clock through a buffer
+vclk clock_source 0 pulse(0 {vdd} 1n 50p 50p 1.95n 4n)
+rclk clock_source clock_in 100
+XMPC1 clock_mid clock_in vdd vdd sg13_lv_pmos w=0.6u l=0.13u ad=0.174p as=0.174p pd=1.78u ps=1.78u
+XMNC1 clock_mid clock_in 0 0 sg13_lv_nmos w=0.3u l=0.13u ad=0.087p as=0.087p pd=1.18u ps=1.18u
+XMPC2 clk clock_mid vdd vdd sg13_lv_pmos w=1.2u l=0.13u ad=0.348p as=0.348p pd=2.98u ps=2.98u
+XMNC2 clk clock_mid 0 0 sg13_lv_nmos w=0.6u l=0.13u ad=0.174p as=0.174p pd=1.78u ps=1.78u
+
+* device under test
+xlaunch clk ln vrail vdd 0 launch
+xchain ln vsense vlow_int so so_b ro ro_b 0 chain_pair
+xshift so so_b ro ro_b ra rb vdd 0 shifter_pair
+
+* three gate loads and wire on each request
+XMPLA1 la1 ra vdd vdd sg13_lv_pmos w=0.6u l=0.13u ad=0.174p as=0.174p pd=1.78u ps=1.78u
+XMNLA1 la1 ra 0 0 sg13_lv_nmos w=0.3u l=0.13u ad=0.087p as=0.087p pd=1.18u ps=1.18u
+XMPLA2 la2 ra vdd vdd sg13_lv_pmos w=0.6u l=0.13u ad=0.174p as=0.174p pd=1.78u ps=1.78u
+XMNLA2 la2 ra 0 0 sg13_lv_nmos w=0.3u l=0.13u ad=0.087p as=0.087p pd=1.18u ps=1.18u
+XMPLA3 la3 ra vdd vdd sg13_lv_pmos w=0.6u l=0.13u ad=0.174p as=0.174p pd=1.78u ps=1.78u
+XMNLA3 la3 ra 0 0 sg13_lv_nmos w=0.3u l=0.13u ad=0.087p as=0.087p pd=1.18u ps=1.18u
+cwa ra 0 2f
+XMPLB1 lb1 rb vdd vdd sg13_lv_pmos w=0.6u l=0.13u ad=0.174p as=0.174p pd=1.78u ps=1.78u
+XMNLB1 lb1 rb 0 0 sg13_lv_nmos w=0.3u l=0.13u ad=0.087p as=0.087p pd=1.18u ps=1.18u
+XMPLB2 lb2 rb vdd vdd sg13_lv_pmos w=0.6u l=0.13u ad=0.174p as=0.174p pd=1.78u ps=1.78u
+XMNLB2 lb2 rb 0 0 sg13_lv_nmos w=0.3u l=0.13u ad=0.087p as=0.087p pd=1.18u ps=1.18u
+XMPLB3 lb3 rb vdd vdd sg13_lv_pmos w=0.6u l=0.13u ad=0.174p as=0.174p pd=1.78u ps=1.78u
+XMNLB3 lb3 rb 0 0 sg13_lv_nmos w=0.3u l=0.13u ad=0.087p as=0.087p pd=1.18u ps=1.18u
+cwb rb 0 2f
+
+.control
+set num_threads=1
+set noaskquit
+echo "vrail,vsense,edge,sense_delay_ps,reference_delay_ps,difference_ps" > delay.csv
+let margin = 1e6
+let monotonic = 1
+let failures = 0
+
+foreach rail 0.85 1.32
+  let previous_rise = 1e6
+  let previous_fall = 1e6
+  foreach sense 0.69 0.70 0.71 0.75 0.85 1.0 1.15 1.32
+    alterparam vrail_v = $rail
+    alterparam vsense_v = $sense
+    reset
+    save v(ln) v(ra) v(rb) v(vdd)
+    tran 2p 11n
+    let half_rail = $rail / 2
+    let half_core = mean(v(vdd)) / 2
+    let sense_rise = -1
+    let reference_rise = -1
+    let sense_fall = -1
+    let reference_fall = -1
+
+    * second edges, after the start-up transient
+    meas tran sense_rise trig v(ln) val=$&half_rail fall=2 targ v(ra) val=$&half_core rise=2
+    meas tran reference_rise trig v(ln) val=$&half_rail fall=2 targ v(rb) val=$&half_core rise=2
+    meas tran sense_fall trig v(ln) val=$&half_rail rise=2 targ v(ra) val=$&half_core fall=2
+    meas tran reference_fall trig v(ln) val=$&half_rail rise=2 targ v(rb) val=$&half_core fall=2
+    if sense_rise <= 0 | reference_rise <= 0 | sense_fall <= 0 | reference_fall <= 0
+      let failures = failures + 1
+      let monotonic = 0
+      let margin = -1e6
+    end
+
+    let rise_s = sense_rise * 1e12
+    let rise_r = reference_rise * 1e12
+    let rise_d = rise_s - rise_r
+    let fall_s = sense_fall * 1e12
+    let fall_r = reference_fall * 1e12
+    let fall_d = fall_s - fall_r
+    echo "$rail,$sense,rise,$&rise_s,$&rise_r,$&rise_d" >> delay.csv
+    echo "$rail,$sense,fall,$&fall_s,$&fall_r,$&fall_d" >> delay.csv
+
+    if $sense >= 0.71
+      if -rise_d < margin
+        let margin = -rise_d
+      end
+      if -fall_d < margin
+        let margin = -fall_d
+      end
+    end
+    if rise_d >= previous_rise
+      let monotonic = 0
+    end
+    if fall_d >= previous_fall
+      let monotonic = 0
+    end
+    let previous_rise = rise_d
+    let previous_fall = fall_d
+  end
+end
+
+echo "delay_min_margin_ps = $&margin"
+echo "delay_monotonic = $&monotonic"
+echo "delay_failed_measures = $&failures"
+quit
+.endc
+
+.end

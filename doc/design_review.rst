@@ -1,0 +1,114 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, and each fault found was
+fixed in the plan. A second set of cases was raised later, by reading the plan
+and the specification. The table keeps each case with the test or run that
+covers it. Where that test has not been built or run yet, it says so.
+
+Plan review
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - A first stage launched by an NMOS pull-down grows slower with its own
+       supply, so the reference wins the first round above about 1.0 V.
+     - critical
+     - The launch is inverted and the arbitrated edge of stage 1 is a PMOS
+       pull-up whose gate-source voltage is the chain supply.
+     - ``make delay`` (benches/delay.sp) at typical, vrail 0.85 and 1.32 V,
+       recorded in runs/delay_typ.csv. Other corners not run yet.
+   * - 2
+     - clk falling on rb alone lets the requests fall while the MUTEX is still
+       resolving a near tie, giving a runt won.
+     - major
+     - clk falls only when ra and rb are high and won or done is set.
+     - ``make ring`` (benches/ring.sp) at typical with edges 0.01, 0.1 and
+       1 ps apart in both orders, recorded in runs/ring_typ.csv. The fast
+       corner is not run yet.
+   * - 3
+     - The reference current sags vlow_int by 5 to 10 mV, a code offset that
+       no budget carried.
+     - critical
+     - The code relation takes V_low as vlow_int at the deciding launch, and
+       the sag is booked in the crossing mean.
+     - The codes bench prints the relation error against vlow_int and against
+       0.70 V. tests/test_measure.py holds a 1.6-code offset that passes
+       against vlow_int and fails against 0.70 V.
+   * - 4
+     - The matching budget left out the factor of root 2 between the two sides.
+     - critical
+     - Sigma budget of 4.3 mV for both sides, with a PMOS-carried edge of
+       about 1.8 um\ :sup:`2` each side.
+     - The crossing bench with 30 samples at typical in CI. The 300-sample
+       ``make mc`` has not been recorded yet.
+   * - 5
+     - The step ceiling ignored that codes are integers.
+     - major
+     - k of 0.0072 at typical, 0.0095 at most at any extracted corner.
+     - The codes bench prints the local k of each interval. Runs at the slow
+       and fast corners are in CI. Extracted runs wait for the layout.
+   * - 6
+     - The energy budget left out the logic, which draws no current in the
+       co-simulation.
+     - major
+     - 40 MHz bench clock gated in idle states, 2-bit prescaler with gated
+       upper bits, logic share taken from the flow's power report.
+     - The power bench prints the transistor power. The logic's share is not
+       estimated yet, because the flow has not been run.
+   * - 7
+     - A saturating counter cannot close timing at the shortest round.
+     - major
+     - 8 bits with no saturation, prescaler timed at the shortest round.
+     - Not run yet. It needs the OpenROAD script.
+   * - 8
+     - A rail that droops below the held vsense turns on the switch's PMOS.
+     - major
+     - The switch's n-well follows max(vrail, vsense), and stage 1 is long
+       enough to hold the code within one for a 100 mV droop.
+     - Not run yet. The conv variant with a drooping rail at ff and 110 C is
+       listed in signoff/pending.
+   * - 9
+     - k of 0.008 misses the 10 mV stretch step.
+     - minor
+     - Typical k of 0.0072.
+     - The codes bench prints step_1v32_stretch at typical.
+
+Later cases
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 10
+     - Only the four leaf cells of the drawn core are extracted, so the wiring
+       between them is an estimate that is equal on both sides. 1 fF more on
+       one chain output moves the crossing by about 10 mV.
+     - major
+     - The drawn core is to be one parent cell that places and routes the
+       four blocks, checked for DRC and LVS and extracted whole, and used in
+       place of the leaves for every extracted-core row.
+     - Not built yet. The layout row in signoff/pending carries the rule.
+   * - 11
+     - The stage-1 PMOS's channel charge comes from vsense or vlow_int, which
+       adds about 4 fC a round at 0.7 V and 12 fC at 1.3 V, raises the
+       reference charge and makes k rise with voltage.
+     - major
+     - The charge is counted in Cp and in the reference charge, and k's change
+       over 0.7 to 1.32 V is to stay below 10 %.
+     - benches/kstep.sp at typical measures Cp at five levels and the span of
+       k. Its result is given below.
