@@ -50,7 +50,7 @@ cwire_won won 0 2f
 cwire_done done 0 2f
 
 .save v(vdd) v(xring.r1) v(xring.r2) v(xring.ga) v(xring.gb)
-.tran 0.1p 5n 0 0.1p
+.tran 0.1p 5n 0 1p
 
 .control
 set num_threads=1

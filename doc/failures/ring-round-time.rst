@@ -2,7 +2,7 @@ Round time over budget
 ======================
 
 The ring does not yet meet the round time budget of 2.7 ns at the slow corner.
-benches/ring.sp, with two single-stage inverter chains on 0.70 V and
+benches/ring.sp, with two chains of two inverters on 0.70 V and
 shifter_pair as the stand-in front end, gives a mean clk period of 2327 ps at
 typical and 4094 ps at ss, 1.08 V and 0 C, with sense requests 1 ps ahead. The
 stand-in front end takes about 0.5 ns an edge at typical and about 0.87 ns at
@@ -14,7 +14,7 @@ of the request mask, the NAND and filter of the MUTEX, two NOR stages of the
 won latch, the NOR that combines won with done and start, and the two stages
 of the C-element. Most are NOR stages with rising outputs through series PMOS
 devices, at about 60 ps each at typical. Upsizing the gates as a whole changed
-the period by less than 5%, because the loads are mostly the gates themselves.
+the period by a few percent, because the loads are mostly the gates themselves.
 This is not fixed. A shorter path needs a different gate set (for example a
 NAND or a complex gate for the mask and the clk condition), which is outside
 the present cell list.
