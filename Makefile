@@ -17,7 +17,7 @@ conv: cosim
 		| grep -E '^conv .*(code|tconv|energy)|error|Error' ; test $${PIPESTATUS[0]} -eq 0
 
 corners: cosim
-	mkdir -p runs
+	mkdir -p build runs
 	for corner in $(CORNERS); do \
 		for bench in codes conv mutex; do \
 			$(SIGNOFF) sim $(CONFIG) $$bench --corner $$corner > build/corners_$${bench}_$$corner.log 2>&1; \
@@ -27,13 +27,13 @@ corners: cosim
 	done
 
 mc: cosim
-	mkdir -p runs
+	mkdir -p build runs
 	$(SIGNOFF) sim $(CONFIG) crossing --corner typ --samples 300 > build/mc_crossing.log 2>&1; \
 		echo "crossing mc exit $$?"; \
 		cp build/signoff/liras.sim.crossing/spec/values.csv runs/mc_crossing.csv
 
 delay ring:
-	mkdir -p runs
+	mkdir -p build runs
 	$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER) > build/$@_$(CORNER).log 2>&1; \
 		status=$$?; \
 		cp build/signoff/liras.sim.$@/spec/$@/$(CORNER)/$@.csv runs/$@_$(CORNER).csv; \

@@ -1,9 +1,4 @@
 LIRAS front end, sense minus reference path delay
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
-.temp 27
-.param vdd=1.2
 .param vrail_v=1.2 vsense_v=0.7 vlow_v=0.7
 
 .include spice/launch.sp
@@ -61,6 +56,8 @@ set noaskquit
 echo "vrail,vsense,edge,sense_delay_ps,reference_delay_ps,difference_ps" > delay.csv
 let margin = 1e6
 let monotonic = 1
+let arbitrated_monotonic = 1
+let arbitrated_margin = 1e6
 let failures = 0
 
 foreach rail 0.85 1.32
@@ -88,6 +85,8 @@ foreach rail 0.85 1.32
       let failures = failures + 1
       let monotonic = 0
       let margin = -1e6
+      let arbitrated_monotonic = 0
+      let arbitrated_margin = -1e6
     end
 
     let rise_s = sense_rise * 1e12
@@ -109,6 +108,12 @@ foreach rail 0.85 1.32
     end
     if rise_d >= previous_rise
       let monotonic = 0
+      let arbitrated_monotonic = 0
+    end
+    if $sense >= 0.71
+      if -rise_d < arbitrated_margin
+        let arbitrated_margin = -rise_d
+      end
     end
     if fall_d >= previous_fall
       let monotonic = 0
@@ -120,6 +125,10 @@ end
 
 echo "delay_min_margin_ps = $&margin"
 echo "delay_monotonic = $&monotonic"
+* the request's rising edge is the one that the MUTEX arbitrates; the falling
+* edge only resets the chain for the next round
+echo "arbitrated_monotonic = $&arbitrated_monotonic"
+echo "arbitrated_margin_ps = $&arbitrated_margin"
 echo "delay_failed_measures = $&failures"
 quit
 .endc

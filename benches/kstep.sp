@@ -1,9 +1,4 @@
 LIRAS front end, charge per round from the chain supplies
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
-.temp 27
-.param vdd=1.2
 .param vrail_v=1.2 vsense_v=0.7 vlow_v=0.7
 
 .include spice/launch.sp

@@ -112,3 +112,22 @@ Later cases
        over 0.7 to 1.32 V is to stay below 10 %.
      - benches/kstep.sp at typical measures Cp at five levels and the span of
        k. Its result is given below.
+
+Results for the later cases
+---------------------------
+
+Case 10 is not built yet: no layout exists. The rule stands in the
+``core_layout`` row of signoff/pending.
+
+Case 11 held in part. benches/kstep.sp at typical (schematic, tt, 1.2 V,
+27 C, one conversion step at each of five chain supplies) gave a switched
+capacitance Cp of 12.3 fF at 0.70 V falling to 11.3 fF at 1.32 V, so k
+changes by 7.7 % over that range, within the 10 % rule. k falls as the chain
+supply rises, not rises as the case expected; the bench measures the charge
+as a whole and does not split it between the stage-1 channel and the other
+devices. In the whole circuit the codes bench gives a mean k per
+conversion from 0.00704 to 0.00735, rising with the sampled rail, because the
+launch swing (the rail) couples into the stage-1 drain each round. The
+reference chain draws 8.6 fC a round at 0.70 V against the 6 fC budget,
+which stays open as the ``reference_charge`` row of signoff/pending.
+

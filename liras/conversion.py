@@ -70,6 +70,17 @@ def total_power(wave):
              + wave["vlow_src"] * wave["i(vlow)"])
 
 
+def timed_out(time, launches, vsense, start, end):
+    """What a conversion that never ended did: its clk launches, mean round and vsense."""
+    launched = launches[(launches > start) & (launches < end)]
+    if len(launched) < 2:
+        return f": {len(launched)} clk launches after it"
+    level = np.interp([launched[0], launched[-1]], time, vsense)
+    return (f": {len(launched)} clk launches from {launched[0] * 1e9:.1f} to {launched[-1] * 1e9:.1f} ns,"
+            f" mean round {np.mean(np.diff(launched)) * 1e9:.3f} ns,"
+            f" vsense {level[0]:.4f} V at the first and {level[1]:.4f} V at the last")
+
+
 def find_conversions(wave, core="xcore", with_logic=True):
     """Every conversion of a run: from each rising start to the done that follows it."""
     time = wave.time
@@ -88,7 +99,8 @@ def find_conversions(wave, core="xcore", with_logic=True):
         end = starts[index + 1] if index + 1 < len(starts) else time[-1]
         done = dones[(dones > start) & (dones < end)]
         if len(done) == 0:
-            raise MeasureError(f"done never rose after the start at {start * 1e9:.1f} ns")
+            raise MeasureError(f"done never rose after the start at {start * 1e9:.1f} ns"
+                               + timed_out(time, launches, wave[f"{core}.vsense"], start, end))
         done = done[0]
         launched = launches[(launches > start) & (launches < done)]
         if len(launched) == 0:

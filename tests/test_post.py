@@ -68,6 +68,17 @@ def test_conv_without_done_fails():
         find_conversions(Waveform(vectors))
 
 
+@pytest.mark.parametrize("round_ns", [2.0, 3.0])
+def test_a_timed_out_conversion_reports_its_rounds(round_ns):
+    wave, expected = ideal_run([1.0], round_ns=round_ns)
+    vectors = dict(wave.vectors)
+    vectors["done"] = np.zeros_like(wave.time)
+    launches = expected[0]["rounds"] + 1
+    with pytest.raises(MeasureError, match=rf"{launches} clk launches .* mean round {round_ns:.3f} ns,"
+                                           r" vsense 1.0000 V at the first and 0\.6968 V"):
+        find_conversions(Waveform(vectors))
+
+
 def test_codes_figures(capsys):
     wave, expected = ideal_run(post.CODE_RAILS, k=0.0072, vlow=0.695)
     post.codes(wave)
