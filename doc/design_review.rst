@@ -25,15 +25,21 @@ Plan review
      - The launch is inverted and the arbitrated edge of stage 1 is a PMOS
        pull-up whose gate-source voltage is the chain supply.
      - ``make delay`` (benches/delay.sp) at typical, vrail 0.85 and 1.32 V,
-       recorded in runs/delay_typ.csv. Other corners not run yet.
+       recorded in runs/delay_typ.csv. The row launch_polarity of
+       signoff/liras.toml runs the same bench at typ, slow and fast in CI and
+       requires the arbitrated (rising) request edge's difference to fall
+       with vsense; it held at all three in the runs of 2026-12-23. At fast,
+       with vrail 0.85 V, the falling edge's difference, which only resets the
+       chain, turns back by 1.2 ps between vsense 1.15 and 1.32 V.
    * - 2
      - clk falling on rb alone lets the requests fall while the MUTEX is still
        resolving a near tie, giving a runt won.
      - major
      - clk falls only when ra and rb are high and won or done is set.
      - ``make ring`` (benches/ring.sp) at typical with edges 0.01, 0.1 and
-       1 ps apart in both orders, recorded in runs/ring_typ.csv. The fast
-       corner is not run yet.
+       1 ps apart in both orders, recorded in runs/ring_typ.csv: one full
+       won or done a round in all six cases, no runt. The slow and fast
+       corners are not recorded yet.
    * - 3
      - The reference current sags vlow_int by 5 to 10 mV, a code offset that
        no budget carried.
@@ -48,14 +54,17 @@ Plan review
      - critical
      - Sigma budget of 4.3 mV for both sides, with a PMOS-carried edge of
        about 1.8 um\ :sup:`2` each side.
-     - The crossing bench with 30 samples at typical in CI. The 300-sample
-       ``make mc`` has not been recorded yet.
+     - The crossing bench with 30 samples at typical in CI gave a sigma of
+       11.1 mV against the 4.3 mV budget (unmet, listed in signoff/pending).
+       The 300-sample ``make mc`` has not been recorded yet.
    * - 5
      - The step ceiling ignored that codes are integers.
      - major
      - k of 0.0072 at typical, 0.0095 at most at any extracted corner.
-     - The codes bench prints the local k of each interval. Runs at the slow
-       and fast corners are in CI. Extracted runs wait for the layout.
+     - The codes bench prints the local k of each interval. At fast it gave
+       a fitted k of 0.0083 and local k up to 0.0092 in the top interval; at
+       slow the conversions from 1.132 V up time out, so no k is measured
+       there yet. Extracted runs wait for the layout.
    * - 6
      - The energy budget left out the logic, which draws no current in the
        co-simulation.
@@ -80,7 +89,7 @@ Plan review
      - k of 0.008 misses the 10 mV stretch step.
      - minor
      - Typical k of 0.0072.
-     - The codes bench prints step_1v32_stretch at typical.
+     - The codes bench prints step_1v32_stretch at typical: 9.28 mV.
 
 Later cases
 -----------

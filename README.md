@@ -20,23 +20,28 @@ The first round that the reference chain wins ends the conversion. Only rising c
 
 ## Results
 
-Figures from the transistor schematic with estimated wire loads (no layout exists yet), at the typical corner (tt, 1.2 V, 27 C) unless a corner is named. Each names the bench that made it. The figures at every corner, and the rows not yet met, are printed by `signoff run signoff/liras.toml`, and the unmet rows stand in signoff/pending.
+Figures from the transistor schematic with estimated wire loads; no layout exists yet, so nothing here is extracted, and no figure comes from a model. They come from `signoff run signoff/liras.toml` of 2026-12-23 (the CI run), at typ (tt, 1.2 V, 27 C), slow (ss, 1.08 V, 0 C) and fast (ff, 1.32 V, 110 C). The rows not met stand in signoff/pending, which CI prints.
 
-| Quantity | Limit | Value | Run |
-|---|---|---|---|
-| Code at 1.15 V, minus rounds counted on the waveform | -1 to 1 codes | -1 (code 68) | conv, vin 1.15 V, schematic |
-| Start to done at a 1.32 V rail | 300 ns | 256 ns | conv, vin 1.32 V, schematic |
-| Codes at 0.85 to 1.32 V in 94 mV steps | rising | 28, 42, 55, 66, 77, 86 | codes, schematic |
-| Largest mean step | 15 mV | 10.4 mV | codes, schematic |
-| Distance of the codes from the discharge law | 1 code | 1.16 codes (unmet) | codes, schematic |
-| Step at 1.32 V (stretch) | 10 mV | 9.3 mV | codes, schematic |
-| Power at 2 MS/s, 1.2 V rail, transistors | 60 uW | 48 uW | power, schematic |
-| Crossing minus 0.70 V, nominal | see mismatch row | 1.1 mV | crossing, schematic, no mismatch |
+| Quantity | Limit | typ | slow | fast | Bench |
+|---|---|---|---|---|---|
+| Code at 1.15 V minus rounds counted on the waveform | -1 to 1 codes (typ) | -1 (code 68) | | | conv, vin 1.15 V |
+| Start to done at a 1.32 V rail | 300 ns | 261.5 ns | times out (4.48 ns a round) | 172.9 ns | conv, vin 1.32 V |
+| Codes at 0.85 to 1.32 V in 94 mV steps | rising | 28, 42, 55, 66, 77, 86 | times out from 1.132 V | 24, 37, 48, 58, 67, 75 | codes |
+| Largest mean step | 15 mV | 10.44 mV | not measured | 11.75 mV | codes |
+| Distance of the codes from the discharge law | 1 code | 1.164 (unmet) | not measured | 0.9998 | codes |
+| Step at 1.32 V (stretch) | 10 mV (typ) | 9.28 mV | | | codes |
+| MUTEX grant, requests 1 ps apart | 600 ps | 238 ps | 570 ps | 140 ps | mutex |
+| MUTEX glitch | 0.12 V | 0.036 V | 0.032 V | 0.078 V | mutex |
+| Crossing minus 0.70 V, mean and 3 sigma of 30 samples | 20 mV | 34.8 mV (mean 1.4, sigma 11.1; unmet) | | | crossing |
+| Power at 2 MS/s, 1.2 V rail, transistors | 60 uW (typ) | 53.3 uW | | | power |
+| Change of k over 0.70 to 1.32 V (project row) | 10 % | 7.7 % | 8.5 % | 3.6 % | kstep |
+| Charge from vlow_int a round (project row) | 6 fC | 8.6 fC (unmet) | 8.1 fC (unmet) | 9.1 fC (unmet) | kstep |
+| Arbitrated edge's delay difference falls with vsense (project row) | yes | yes | yes | yes | delay |
 
 ## Set-up
 
 ```
-python3 -m pip install numpy scipy pytest matplotlib
+python3 -m pip install numpy scipy pytest
 make all
 ```
 
