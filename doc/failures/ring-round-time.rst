@@ -18,3 +18,11 @@ the period by a few percent, because the loads are mostly the gates themselves.
 This is not fixed. A shorter path needs a different gate set (for example a
 NAND or a complex gate for the mask and the clk condition), which is outside
 the present cell list.
+
+In the whole core the round is longer again, because the real chains and
+their shifter inputs replace the stand-in. The sign-off run of 2026-12-23
+(schematic) gave a mean round of 3.0 ns at typical and 4.48 ns at slow with a
+1.32 V rail, so the slow conversion at 1.32 V times out in the logic (79 clk
+launches in 350 ns) and the slow code curve above 1.132 V is not measured.
+This stands in signoff/pending under tconv, codes_monotonic, step and
+round_time.
