@@ -140,3 +140,8 @@ launch swing (the rail) couples into the stage-1 drain each round. The
 reference chain draws 8.6 fC a round at 0.70 V against the 6 fC budget,
 which stays open as the ``reference_charge`` row of signoff/pending.
 
+Both figures are now rows of signoff/liras.toml, run at every corner in CI.
+The sign-off run of 2026-12-23 (schematic) gave a k span of 7.7 % at typ,
+8.5 % at slow and 3.6 % at fast (row k_flat, met), and a reference charge of
+8.6, 8.1 and 9.1 fC (row reference_charge, unmet and listed).
+
