@@ -54,10 +54,12 @@ cwb rb 0 2f
 set num_threads=1
 set noaskquit
 echo "vrail,vsense,edge,sense_delay_ps,reference_delay_ps,difference_ps" > delay.csv
-let margin = 1e6
-let monotonic = 1
+* the request's rising edge is the one that the MUTEX arbitrates; the falling
+* edge only resets the chain for the next round
 let arbitrated_monotonic = 1
 let arbitrated_margin = 1e6
+let reset_monotonic = 1
+let reset_margin = 1e6
 let failures = 0
 
 foreach rail 0.85 1.32
@@ -83,10 +85,10 @@ foreach rail 0.85 1.32
     meas tran reference_fall trig v(ln) val=$&half_rail rise=2 targ v(rb) val=$&half_core fall=2
     if sense_rise <= 0 | reference_rise <= 0 | sense_fall <= 0 | reference_fall <= 0
       let failures = failures + 1
-      let monotonic = 0
-      let margin = -1e6
       let arbitrated_monotonic = 0
       let arbitrated_margin = -1e6
+      let reset_monotonic = 0
+      let reset_margin = -1e6
     end
 
     let rise_s = sense_rise * 1e12
@@ -99,34 +101,32 @@ foreach rail 0.85 1.32
     echo "$rail,$sense,fall,$&fall_s,$&fall_r,$&fall_d" >> delay.csv
 
     if $sense >= 0.71
-      if -rise_d < margin
-        let margin = -rise_d
-      end
-      if -fall_d < margin
-        let margin = -fall_d
-      end
-    end
-    if rise_d >= previous_rise
-      let monotonic = 0
-      let arbitrated_monotonic = 0
-    end
-    if $sense >= 0.71
       if -rise_d < arbitrated_margin
         let arbitrated_margin = -rise_d
       end
+      if -fall_d < reset_margin
+        let reset_margin = -fall_d
+      end
+    end
+    if rise_d >= previous_rise
+      let arbitrated_monotonic = 0
     end
     if fall_d >= previous_fall
-      let monotonic = 0
+      let reset_monotonic = 0
     end
     let previous_rise = rise_d
     let previous_fall = fall_d
   end
 end
 
+* both edges together
+let margin = arbitrated_margin
+if reset_margin < margin
+  let margin = reset_margin
+end
+let monotonic = arbitrated_monotonic * reset_monotonic
 echo "delay_min_margin_ps = $&margin"
 echo "delay_monotonic = $&monotonic"
-* the request's rising edge is the one that the MUTEX arbitrates; the falling
-* edge only resets the chain for the next round
 echo "arbitrated_monotonic = $&arbitrated_monotonic"
 echo "arbitrated_margin_ps = $&arbitrated_margin"
 echo "delay_failed_measures = $&failures"
