@@ -7,7 +7,7 @@ The reference chain draws 8.6 fC a round from vlow_int at 0.70 V at typical,
 
 Cause: the plan counted only the switched capacitance of the chain's later
 stages and shifter input. It left out the stage-1 PMOS channel charge, which
-comes from the chain supply, as the second review's case 11 says. The kstep
+comes from the chain supply (row 11 of doc/design_review.rst). The kstep
 bench measures the charge as a whole and does not split it between the
 devices.
 
