@@ -118,8 +118,39 @@ post: cosim layout
 		    tail -n +2 build/post/$$corner.codes/spec/values.csv 2>/dev/null; } > runs/post_$$corner.csv ) & \
 	done; wait
 
-model sweep logic datasheet:
-	@echo "make $@: not built yet; signoff/pending lists it" >&2; exit 1
+# the model's fit at each corner, with its code against one transistor
+# conversion at a 1.2 V rail; the fits feed make sweep and the logic bench
+model: layout
+	mkdir -p build runs
+	for corner in $(CORNERS); do \
+		( $(SIGNOFF) sim $(CONFIG) model --corner $$corner --out build/model/$$corner > build/model_$$corner.log 2>&1; \
+		  echo $$? > build/model_$$corner.status; \
+		  run=build/model/$$corner/spec/model/$$corner; \
+		  cp $$run/model_fit.txt runs/model_fit_$$corner.txt && cp $$run/model_levels.csv runs/model_levels_$$corner.csv \
+		  && cp build/model/$$corner/spec/values.csv runs/model_$$corner.csv ) & \
+	done; wait
+	for corner in $(CORNERS); do grep -h '^model ' build/model_$$corner.log; done
+	for corner in $(CORNERS); do test "$$(cat build/model_$$corner.status)" = 0 || exit 1; done
+
+sweep:
+	mkdir -p build runs
+	$(PYTHON) -m liras.sweep $(CORNERS)
+
+# from the last sign-off run of signoff/liras.toml and the records in runs/
+datasheet:
+	$(PYTHON) -m liras.datasheet
+
+# the logic's bench around the model, its reset test and its flow; the
+# flow's figures are recorded for the power bench's logic share
+logic:
+	mkdir -p build runs
+	status=0; \
+	for bench in logic reset flow; do \
+		$(SIGNOFF) sim $(CONFIG) $$bench --out build/logic/$$bench > build/logic_$$bench.log 2>&1 || status=1; \
+		grep -E '^(FAIL|$$bench )' build/logic_$$bench.log; \
+	done; \
+	cp build/logic/flow/spec/flow/typ/flow.csv runs/flow.csv || status=1; \
+	exit $$status
 
 clean:
 	rm -rf build

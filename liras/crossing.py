@@ -137,11 +137,12 @@ def subckt_names(text):
     return {name.lower() for name in re.findall(r"^\s*\.subckt\s+(\S+)", text, re.IGNORECASE | re.MULTILINE)}
 
 
-def includes(netlist):
-    """SPICE_FILES whose subckts the cells do not already hold, as a drawn and extracted front does."""
+def includes(netlist, files=None):
+    """Files (SPICE_FILES unless given) whose subckts the cells do not already hold, as a drawn and
+    extracted front does."""
     held = subckt_names(Path(netlist).read_text())
     chosen = []
-    for path in SPICE_FILES:
+    for path in SPICE_FILES if files is None else files:
         names = subckt_names(Path(path).read_text())
         if not names:
             raise MeasureError(f"{path} holds no subckt")

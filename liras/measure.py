@@ -63,16 +63,20 @@ def first_after(times, moment, what):
     return later[0]
 
 
-def energy(time, power, start, stop):
-    """Integral of power over [start, stop], trapezoidal."""
+def integral(time, trace, start, stop):
+    """Integral of a trace over [start, stop], trapezoidal."""
     if stop <= start:
-        raise MeasureError("energy window is empty")
+        raise MeasureError("integration window is empty")
     if start < time[0] or stop > time[-1]:
-        raise MeasureError("energy window lies outside the waveform")
+        raise MeasureError("integration window lies outside the waveform")
     inside = (time > start) & (time < stop)
     t = np.concatenate(([start], time[inside], [stop]))
-    p = np.interp(t, time, power)
-    return float(np.trapezoid(p, t))
+    values = np.interp(t, time, trace)
+    return float(np.trapezoid(values, t))
+
+
+def energy(time, power, start, stop):
+    return integral(time, power, start, stop)
 
 
 def rounds_above(vsense, vlow):

@@ -10,6 +10,7 @@ from .measure import MeasureError, energy, fit_k, local_k, mean_steps, relation_
 from .raw import RawError, read_raw
 
 VLOW_NOMINAL = 0.70
+FLOW_RECORD = Path("runs/flow.csv")
 CODE_RAILS = (0.85, 0.944, 1.038, 1.132, 1.226, 1.32)
 
 
@@ -105,7 +106,30 @@ def power(wave):
     for name, trace in parts.items():
         show(name, energy(time, trace, begin, stop) / (3 * slot) * 1e6)
     show("slot_ns", float(conversions[2].start - conversions[1].start) * 1e9)
-    print("logic share: not estimated, the logic has no flow run yet")
+    logic = logic_power(FLOW_RECORD)
+    show("logic_uw", logic)
+    show("total_with_logic_uw", total * 1e6 + logic)
+
+
+def logic_power(path):
+    """The routed logic's power at the simulated activity, from the flow's record."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise MeasureError(f"no flow record: {error}") from error
+    found = []
+    for line in lines:
+        fields = [field.strip() for field in line.split(",")]
+        if len(fields) == 2 and fields[0] == "logic_power_uw":
+            try:
+                found.append(float(fields[1]))
+            except ValueError as error:
+                raise MeasureError(f"{path}: garbled logic power {fields[1]!r}") from error
+    if len(found) != 1:
+        raise MeasureError(f"{path} gives the logic power {len(found)} times")
+    if not 0 <= found[0] < 1e3:
+        raise MeasureError(f"{path}: logic power {found[0]} uW is out of range")
+    return found[0]
 
 
 BENCHES = {"conv": conv, "codes": codes, "power": power}

@@ -2,7 +2,7 @@
 # so the top is passed first through a link under that name.
 
 COSIM_DIR := build/cosim
-COSIM_RTL := rtl/liras_ctrl.sv rtl/liras_counter.sv rtl/liras_logic.sv
+COSIM_RTL := rtl/liras_ctrl.sv rtl/liras_counter.sv rtl/liras_digital.sv rtl/liras_logic.sv
 COSIM_LIB := $(COSIM_DIR)/liras_logic.so
 
 .PHONY: cosim cosim-clean
@@ -14,7 +14,7 @@ $(COSIM_LIB): $(COSIM_RTL) rtl/cosim.mk
 	mkdir -p $(COSIM_DIR)
 	ln -sf ../../rtl/liras_logic.sv $(COSIM_DIR)/liras_logic.v
 	cd $(COSIM_DIR) && ngspice vlnggen -- --top-module liras_logic \
-		liras_logic.v ../../rtl/liras_ctrl.sv ../../rtl/liras_counter.sv \
+		liras_logic.v ../../rtl/liras_digital.sv ../../rtl/liras_ctrl.sv ../../rtl/liras_counter.sv \
 		< /dev/null > vlnggen.log 2>&1 || (cat vlnggen.log; exit 1)
 	test -f $(COSIM_LIB) || (cat $(COSIM_DIR)/vlnggen.log; exit 1)
 

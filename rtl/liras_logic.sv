@@ -11,7 +11,6 @@ module liras_logic (
     logic       sample;
     logic       start;
     logic       clear_n;
-    logic [7:0] count;
     logic [7:0] code;
     logic       valid;
     logic       invalid;
@@ -20,24 +19,18 @@ module liras_logic (
     // bit, so the a-device lists the nodes in the order of these concatenations.
     assign {won, done, enable, rst_n, clk} = inputs;
 
-    liras_ctrl ctrl (
+    liras_digital digital (
         .clk     (clk),
         .rst_n   (rst_n),
         .enable  (enable),
+        .won     (won),
         .done    (done),
-        .count   (count),
         .sample  (sample),
         .start   (start),
         .clear_n (clear_n),
         .code    (code),
         .valid   (valid),
         .invalid (invalid)
-    );
-
-    liras_counter counter (
-        .won     (won),
-        .clear_n (clear_n),
-        .count   (count)
     );
 
     assign outputs = {code, valid, invalid, clear_n, start, sample};
