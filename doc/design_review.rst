@@ -79,13 +79,21 @@ Plan review
      - major
      - 40 MHz bench clock gated in idle states, 2-bit prescaler with gated
        upper bits, logic share taken from the flow's power report.
-     - The power bench prints the transistor power. The logic's share is not
-       estimated yet, because the flow has not been run.
+     - The power bench prints the transistor power, the logic's share from
+       the flow's record runs/flow.csv and their sum, which the project's row
+       power_with_logic holds to 60 uW. ``make logic`` gives 113.9 uW for the
+       routed logic at the simulated activity (typical Liberty), so the sum
+       is 172 uW, unmet and listed (doc/failures/logic-power.rst).
    * - 7
      - A saturating counter cannot close timing at the shortest round.
      - major
      - 8 bits with no saturation, prescaler timed at the shortest round.
-     - Not run yet. It needs the OpenROAD script.
+     - flow/run.sh routes the controller and counter with the stock flow,
+       with won constrained at 1.27 ns, the shortest round of a conversion at
+       the fast corner on transistors, and the upper bits on a four-round
+       multicycle. ``make logic`` gives a setup slack of 0.154 ns at slow and
+       0.440 ns at fast, a hold slack of 0.247 and 0.104 ns, and no routing
+       violation (rows flow_setup_slack, flow_hold_slack and flow_violations).
    * - 8
      - A rail that droops below the held vsense turns on the switch's PMOS.
      - major
@@ -237,9 +245,11 @@ and 511 ps low at fast.
      - None in the circuit: the rail lies outside the specified 0.85 to
        1.32 V. The datasheet's limits of use say that a rail far below Vlow
        may give an invalid conversion in place of code 0.
-     - Not built yet: a conversion at slow with the rail stepped to 0.3 to
-       0.6 V while sampling. It belongs with the logic's bench of bad
-       inputs.
+     - The logic bench (benches/logic_tb.sv) runs a rail of 0.5 V and a dead
+       rail on the model and gets code 0 and valid from both. The model does
+       not hold the transistor case, and no transistor conversion at 0.3 to
+       0.6 V is run, so the case stays in signoff/pending as
+       rail_below_vlow.
    * - 17
      - The ring bench stopped its reference-first runs at 7 ns. At the slow
        corner two of them resolved to the sense side, which is allowed, but

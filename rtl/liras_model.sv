@@ -146,7 +146,7 @@ module liras_model #(
         #(first_launch_s * 1.0e9);
         launched = vrail >= chain_min_v;
 
-        forever begin
+        while (start) begin
             settle_reference();
             vsense_launch  = vsense;
             sense_edge     = launched && vsense >= chain_min_v;

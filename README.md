@@ -19,7 +19,7 @@ The first round that the reference chain wins ends the conversion. Only rising c
 
 ## Results
 
-All figures are from transistors in ngspice 45, with the drawn front end extracted (Magic, capacitance only) and every other block as schematic with its estimated wire loads. None comes from a model. They come from `make corners`, `make post` and `make mc` on commit 2b79baf (runs/), and `signoff sim` runs of the power, kstep, switch and droop benches on the same tree, at typ (tt, 1.2 V, 27 C), slow (ss, 1.08 V, 0 C, passives wcs) and fast (ff, 1.32 V, 110 C, passives bcs). The CI run of `signoff run` on that commit (SIGNOFF OPEN for liras, SIGNOFF PASS for front) gives the same figures, and the crossing row of CI is its own 30-sample run. Rows not met stand in signoff/pending, which CI prints. signoff labels every row "schematic" because some blocks have no layout.
+The figures of the first table and of the project's rows are from transistors in ngspice 45, with the drawn front end extracted (Magic, capacitance only) and every other block as schematic with its estimated wire loads, except the two rows that name the model and the flow. They come from `make corners`, `make post` and `make mc` on commit 2b79baf (runs/), and `signoff sim` runs of the power, kstep, switch and droop benches on the same tree, at typ (tt, 1.2 V, 27 C), slow (ss, 1.08 V, 0 C, passives wcs) and fast (ff, 1.32 V, 110 C, passives bcs). The CI run of `signoff run` on that commit (SIGNOFF OPEN for liras, SIGNOFF PASS for front) gives the same figures, and the crossing row of CI is its own 30-sample run. Rows not met stand in signoff/pending, which CI prints. signoff labels every row "schematic" because some blocks have no layout.
 
 | Quantity | Limit | typ | slow | fast | Bench |
 |---|---|---|---|---|---|
@@ -34,6 +34,19 @@ All figures are from transistors in ngspice 45, with the drawn front end extract
 | MUTEX glitch | 0.12 V | 0.036 V | 0.032 V | 0.039 V | mutex |
 | Crossing minus 0.70 V, mean and 3 sigma | 20 mV | 14.9 mV over the 30 samples of CI (mean 1.22, sigma 4.57), 15.7 mV over 300 (mean 1.23, sigma 4.84) | | | crossing |
 | Power at 2 MS/s, 1.2 V rail, transistors | 60 uW (typ) | 58.2 uW (29.1 pJ a slot) | | | power |
+
+The model and the logic:
+
+| Quantity | Limit | typ | slow | fast | Bench |
+|---|---|---|---|---|---|
+| Model code minus transistor code at a 1.2 V rail | 2 codes | -1 (68 against 69) | 0 (80 against 80) | -1 (59 against 60) | model |
+| Failed checks of the logic bench around the model | 0 | 0 | | | logic |
+| Outputs unknown after reset (Icarus) | 0 | 0 | | | reset |
+| Worst setup slack of the routed logic, slow and fast with a 5 % derate | 0 ns | 0.154 ns (slow), 0.440 ns (fast) | | | flow |
+| Worst hold slack, slow and fast | 0 ns | 0.247 ns (slow), 0.104 ns (fast) | | | flow |
+| Routing violations | 0 | 0 | | | flow |
+
+The model figures come from `make model` on commit b2b8b30, where the model is fitted at each corner to block runs on the extracted front end and converts against one transistor conversion on the same netlist (doc/model.rst). The logic figures come from `make logic` on the tree of this README. The logic bench runs the controller and counter around the model at its typical fit (runs/model_fit_typ.txt), and the flow routes them with the kit's stock OpenROAD flow.
 
 The project's own rows, from the plan's budgets:
 
@@ -51,6 +64,8 @@ The project's own rows, from the plan's budgets:
 | Sampling time constant into 2.2 pF | 3 ns | 2.04 ns | 2.43 ns | 1.68 ns | switch |
 | Drooping rail, shift of vsense against the undrooped run | 1 step | | | -0.009 steps | droop |
 | vsense at which the first round ties, minus vlow_int (front alone, extracted) | 2 mV | 0.73 mV | 0.73 mV | 0.42 mV | tie (signoff/front.toml) |
+| k at 1.27 V from the model's fit | 0.0095 | 0.00774 | 0.00664 | 0.00910 | model |
+| Power at 2 MS/s with the routed logic's share | 60 uW (typ) | 172 uW (58.2 transistors, 113.9 logic, unmet) | | | power, flow record |
 
 Other figures:
 
@@ -63,11 +78,11 @@ Other figures:
 ## Set-up
 
 ```
-python3 -m pip install numpy scipy pytest klayout
+python3 -m pip install numpy scipy pytest klayout matplotlib
 make all
 ```
 
-`make test` runs the measurement tests and then `signoff run` on each configuration in signoff/. The project needs `signoff`, the sign-off tool installed on the design machines, together with ngspice 45, Verilator and the IHP SG13G2 kit under PDK_ROOT. Only a last line of SIGNOFF PASS from `signoff run` is a sign-off. A last line of SIGNOFF OPEN means that every failing item is listed in signoff/pending, which CI prints.
+`make test` runs the measurement tests and then `signoff run` on each configuration in signoff/. The project needs `signoff`, the sign-off tool installed on the design machines, together with ngspice 45, Verilator, Icarus Verilog, OpenROAD-flow-scripts under FLOW_HOME and the IHP SG13G2 kit under PDK_ROOT. Only a last line of SIGNOFF PASS from `signoff run` is a sign-off. A last line of SIGNOFF OPEN means that every failing item is listed in signoff/pending, which CI prints.
 
 ## Layout
 
@@ -88,10 +103,12 @@ The front end is drawn by layout/front.py from the kit's PCells, in three tiers 
 | `make layout` | build/layout/front.gds, the drawn front end, from layout/front.py (KLayout's Python module and the kit's PCells) |
 | `make pex` | extraction of the drawn front end through `signoff extract` |
 | `make post` | conv at a 1.32 V rail and codes on the extracted front end at typ, slow and fast, recorded in runs/post_CORNER.csv |
+| `make model` | the model bench at typ, slow and fast: block runs, the fit, the model and one transistor conversion at a 1.2 V rail; the fits are recorded in runs/model_fit_CORNER.txt |
+| `make sweep` | the model's code curve from 0.85 to 1.32 V in 1 mV steps at each corner, from the recorded fits, into runs/sweep_CORNER.csv |
+| `make logic` | the logic bench around the model, the Icarus reset test and the OpenROAD script; the flow's figures are recorded in runs/flow.csv |
+| `make datasheet` | doc/datasheet.md and its pictures, from the last `signoff run` of signoff/liras.toml and the records in runs/ |
 | `make smoke` | the logic alone in co-simulation with stand-in rounds |
 | `make test` | measurement tests, the logic smoke run and sign-off |
-
-`make model`, `make sweep`, `make logic` and `make datasheet` are not built yet and stop with an error. signoff/pending lists them.
 
 ## Layout of the repository
 
@@ -99,8 +116,9 @@ The front end is drawn by layout/front.py from the kit's PCells, in three tiers 
 |---|---|
 | spice/ | one subcircuit a file; front.sp, handshake.sp and liras_core.sp are hierarchy only |
 | layout/ | the klayout.db script of the drawn front end and its picture |
-| rtl/ | controller, counter and the co-simulation top, in SystemVerilog |
-| benches/ | ngspice decks |
+| rtl/ | controller, counter, their top, the co-simulation top and the real-number model, in SystemVerilog |
+| flow/ | the OpenROAD script of the logic, its configuration and its constraints |
+| benches/ | ngspice decks and the SystemVerilog testbenches |
 | liras/ | Python measurements that the benches' post scripts run |
 | tests/ | tests of those measurements; tests/cases/faults holds the planted faults |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
