@@ -188,3 +188,17 @@ def test_model_counts_the_discharge_law(tmp_path):
     model.write_fit(fit, parameters, "test")
     with pytest.raises(MeasureError):
         model.run_model(fit, 1.2, 1.2, 0.1, tmp_path)
+
+
+def test_a_missing_or_garbled_run_fails(tmp_path):
+    from liras.raw import RawError, read_raw
+    with pytest.raises(RawError):
+        read_raw(tmp_path / "model_rounds.raw")
+    (tmp_path / "model_rounds.raw").write_text("Title: model\nNo. Variables: 2\nNo. Points: 3\n")
+    with pytest.raises(RawError):
+        read_raw(tmp_path / "model_rounds.raw")
+    levels = (1.0,)
+    wave = stepped_rounds(levels, constant(9e-15))
+    del wave.vectors["i(vsense)"]
+    with pytest.raises(RawError):
+        model.windows(wave, levels, model.START_NS, "rounds")
