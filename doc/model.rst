@@ -44,7 +44,7 @@ other benches.
 2. Before start, vsense and vlow_int ramp 10 mV in 5 ns. The charge that each source delivers gives
    Csense and Cdec, together with the static capacitance of the front end on those nets.
 3. After start, vsense steps through 1.20, 1.10, 1.00, 0.90, 0.80, 0.72, 0.71 and 0.705 V against
-   0.70 V, 30 ns each. In each window, after 6 ns to settle, the charge per round from each
+   0.70 V, 20 ns each. In each window, after 5 ns to settle, the charge per round from each
    source gives Cp(v) = Q / v and Qref, and the launches give t_round, t_won_rise and t_won_fall.
 4. In the three windows closest to the tie, the reference request still reaches the MUTEX. A line
    through the request skew against vsense - vlow_int gives the offset at zero skew.
@@ -100,9 +100,9 @@ its fit):
      - 6.32 fC
      - 7.19 fC
    * - Offset of the tie from vlow_int
-     - 1.02 mV
      - 1.03 mV
-     - 0.37 mV
+     - 1.02 mV
+     - 0.38 mV
    * - t_round at vsense 1.2 V
      - 1.76 ns
      - 2.57 ns

@@ -12,7 +12,7 @@ STEP = 2e-12
 CSENSE = 1.24e-12
 
 
-def stepped_rounds(levels, cp, round_ns=2.0, qref=6e-15, skew_ps_per_mv=3.0, tie_mv=1.0, vlow=0.70):
+def stepped_rounds(levels, cp, round_ns=2.0, qref=6e-15, skew_ps_per_mv=30.0, tie_mv=1.0, vlow=0.70):
     """A ring that draws cp(v) v from vsense and qref from vlow_int at each launch.
 
     Each window of model.WINDOW_NS holds vsense at one level. The reference
@@ -90,7 +90,7 @@ def test_a_sense_request_that_lags_as_vsense_rises_fails():
 def test_a_window_where_the_reference_wins_fails():
     levels = (1.0, 0.9)
     wave = stepped_rounds(levels, constant(9e-15))
-    wave.vectors["done"][wave.time > (model.START_NS + 40) * 1e-9] = VDD
+    wave.vectors["done"][wave.time > (model.START_NS + model.WINDOW_NS + 8) * 1e-9] = VDD
     with pytest.raises(MeasureError):
         model.windows(wave, levels, model.START_NS, "rounds")
 
