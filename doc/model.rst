@@ -61,7 +61,7 @@ in runs/model_fit_CORNER.txt.
 Results
 -------
 
-``make model`` on commit b2b8b30 (model bench, extracted front end, the model's figures from
+``make model`` on commit 12c2efd (model bench, extracted front end, the model's figures from
 its fit):
 
 .. list-table::
