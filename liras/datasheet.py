@@ -3,6 +3,7 @@ import csv
 import math
 import os
 import re
+import subprocess
 import sys
 import tomllib
 from pathlib import Path
@@ -655,7 +656,8 @@ def render(data):
             "clock gate. The bench clock is gated off while the controller is idle.", ""]
 
     out += ["## Characteristics", ""]
-    out += [f"The figures come from the sign-off run whose values are in {values_name}. Each names its bench "
+    out += [f"The figures come from the sign-off run on commit {data['commit']}, whose values are in "
+            f"{values_name}. Each names its bench "
             "and row. \"Transistors, extracted front end\" means the whole circuit on transistors in ngspice "
             "45, with the drawn front end extracted (capacitance only) and the other blocks as schematic "
             "with estimated wire loads. \"Schematic\" marks benches that use schematic blocks only. A row "
@@ -788,6 +790,17 @@ def render(data):
     return "\n".join(out)
 
 
+def head_commit():
+    """Short hash of the tree's HEAD, which the sign-off run is taken to have run on."""
+    try:
+        result = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True)
+    except OSError as error:
+        raise DatasheetError(f"git is not available to name the run's commit: {error}") from error
+    if result.returncode != 0 or not result.stdout.strip():
+        raise DatasheetError("no git commit names the sign-off run; give --commit")
+    return result.stdout.strip()
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="build doc/datasheet.md from a sign-off run and runs/")
     parser.add_argument("--values", type=Path, default=VALUES_DEFAULT,
@@ -795,10 +808,12 @@ def main(argv=None):
     parser.add_argument("--config", type=Path, default=CONFIG_DEFAULT)
     parser.add_argument("--runs", type=Path, default=Path("runs"))
     parser.add_argument("--out", type=Path, default=Path("doc"))
+    parser.add_argument("--commit", help="commit of the sign-off run (default: the tree's HEAD)")
     arguments = parser.parse_args(argv)
 
     try:
         data = collect(arguments.values, arguments.config, arguments.runs)
+        data["commit"] = arguments.commit or head_commit()
         text = render(data)
     except DatasheetError as error:
         print(f"datasheet: {error}", file=sys.stderr)
