@@ -10,6 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
+from . import model
 from .conversion import BENCH_CLOCK_NS, SLOT_CLOCKS
 from .measure import MeasureError, mean_steps
 from .post import CODE_RAILS
@@ -270,14 +271,13 @@ def read_table(path, columns):
 
 
 def read_fit(path):
-    parameters = {}
-    for line in read_text(path).splitlines():
-        fields = line.split()
-        if not fields or fields[0].startswith("#"):
-            continue
-        if len(fields) != 2:
-            raise DatasheetError(f"{path}: garbled line {line!r}")
-        parameters[fields[0]] = number(fields[1], f"{path}: {fields[0]}")
+    try:
+        parameters = model.read_fit(path)
+    except MeasureError as error:
+        raise DatasheetError(str(error)) from None
+    for name, value in parameters.items():
+        if not math.isfinite(value):
+            raise DatasheetError(f"{path}: {name}: {value!r} is not a finite number")
     return parameters
 
 
@@ -449,10 +449,10 @@ def characteristics_table(data, rows):
 
 
 def model_parameters(fit):
-    cp = fit["cp0_f"] + fit["cp1_f_per_v"] * 1.2 + fit["cp2_f_per_v2"] * 1.2 ** 2
-    round_time = fit["round0_s"] + fit["round1_s_per_v"] * 1.2 + fit["round2_s_per_v2"] * 1.2 ** 2
-    return {"csense": fit["csense_f"] * 1e12, "cdec": fit["cdec_f"] * 1e12, "cp": cp * 1e15,
-            "k": cp / (fit["csense_f"] + cp), "qref": fit["qref_c"] * 1e15, "round": round_time * 1e9}
+    k = model.k_at(fit, 1.2)
+    return {"csense": fit["csense_f"] * 1e12, "cdec": fit["cdec_f"] * 1e12,
+            "cp": fit["csense_f"] * k / (1 - k) * 1e15, "k": k, "qref": fit["qref_c"] * 1e15,
+            "round": model.round_at(fit, 1.2) * 1e9}
 
 
 def draw_block_diagram(path):

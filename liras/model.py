@@ -253,6 +253,10 @@ def k_at(parameters, v):
     return cp / (parameters["csense_f"] + cp)
 
 
+def round_at(parameters, v):
+    return parameters["round0_s"] + parameters["round1_s_per_v"] * v + parameters["round2_s_per_v2"] * v * v
+
+
 def write_fit(path, parameters, corner):
     lines = [f"# liras_model parameters fitted by liras/model.py at the {corner} corner (generated)"]
     lines += [f"{name} {value:.9g}" for name, value in parameters.items()]
@@ -391,8 +395,7 @@ def main():
         "cdec_pf": parameters["cdec_f"] * 1e12,
         "qref_fc": parameters["qref_c"] * 1e15,
         "offset_mv": parameters["offset_v"] * 1e3,
-        "round_1v20_ns": float(np.polyval([parameters["round2_s_per_v2"], parameters["round1_s_per_v"],
-                                           parameters["round0_s"]], 1.20)) * 1e9,
+        "round_1v20_ns": round_at(parameters, 1.20) * 1e9,
         "won_rise_ns": parameters["won_rise_s"] * 1e9,
         "won_fall_ns": parameters["won_fall_s"] * 1e9,
         "first_launch_ns": parameters["first_launch_s"] * 1e9,

@@ -32,7 +32,6 @@ module liras_model #(
     real vlow_int;
     real deficit;
     real updated_at;
-    integer rounds_won;
 
     function automatic real cp(input real v);
         return cp0_f + cp1_f_per_v * v + cp2_f_per_v2 * v * v;
@@ -118,7 +117,6 @@ module liras_model #(
         vsense     = 0.0;
         deficit    = 0.0;
         updated_at = 0.0;
-        rounds_won = 0;
         read_fit();
         vlow_int = vlow;
     end
@@ -142,7 +140,6 @@ module liras_model #(
         logic   reference_edge;
         logic   launched;
 
-        rounds_won = 0;
         #(first_launch_s * 1.0e9);
         launched = vrail >= chain_min_v;
 
@@ -161,7 +158,6 @@ module liras_model #(
 
             if (sense_wins) begin
                 #(won_rise_s * 1.0e9) won = 1'b1;
-                rounds_won = rounds_won + 1;
 
                 // clk falls only after both requests, so a missing reference
                 // edge stalls the ring with won high
