@@ -48,7 +48,7 @@ The model and the logic:
 | Worst hold slack, slow and fast | 0 ns | 0.247 ns (slow), 0.104 ns (fast) | | | flow |
 | Routing violations | 0 | 0 | | | flow |
 
-The model figures come from `make model` on commit 12c2efd, where the model is fitted at each corner to block runs on the extracted front end and converts against one transistor conversion on the same netlist (doc/model.rst). The logic figures come from `make logic` on the tree of this README. The logic bench runs the controller and counter around the model at its typical fit (runs/model_fit_typ.txt), and the flow routes them with the kit's stock OpenROAD flow (doc/logic.rst).
+The model figures come from `make model` on commit 12c2efd, where the model is fitted at each corner to block runs on the extracted front end and converts against one transistor conversion on the same netlist (doc/model.rst). The logic figures come from `make logic` on commit e834d5a (runs/flow.csv), and the sign-off runs of CI gave the same. The logic bench runs the controller and counter around the model at its typical fit (runs/model_fit_typ.txt), and the flow routes them with the kit's stock OpenROAD flow (doc/logic.rst).
 
 The project's own rows, from the plan's budgets:
 
