@@ -13,9 +13,12 @@ include rtl/cosim.mk
 
 all: cosim layout
 
-conv: cosim
-	$(SIGNOFF) sim $(CONFIG) conv --corner $(CORNER) --at vin=$(VIN) \
-		| grep -E '^conv .*(code|tconv|energy)|error|Error' ; test $${PIPESTATUS[0]} -eq 0
+# the figures of the run, or the end of its log when it fails
+conv: cosim layout
+	mkdir -p build
+	$(SIGNOFF) sim $(CONFIG) conv --corner $(CORNER) --at vin=$(VIN) > build/conv_$(CORNER).log 2>&1; \
+		status=$$?; grep -E '^conv .*(code|tconv|energy)' build/conv_$(CORNER).log; \
+		test $$status -eq 0 || { tail -n 20 build/conv_$(CORNER).log; exit $$status; }
 
 corners: cosim layout
 	mkdir -p build runs
@@ -28,7 +31,7 @@ corners: cosim layout
 		done; \
 	done; wait
 
-mc: cosim
+mc: cosim layout
 	mkdir -p build runs
 	$(SIGNOFF) sim $(CONFIG) crossing --corner typ --samples 300 > build/mc_crossing.log 2>&1; \
 		echo "crossing mc exit $$?"; \
@@ -44,7 +47,7 @@ mc-samples:
 			END {print s "," e "," g "," o}' $$log; \
 	done | sort -n >> runs/mc_crossing_samples.csv
 
-delay ring:
+delay ring: cosim layout
 	mkdir -p build runs
 	$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER) > build/$@_$(CORNER).log 2>&1; \
 		status=$$?; \
@@ -73,7 +76,7 @@ crossings: cosim
 
 # one round at the slow corner, stage by stage; the first-cut rows of the
 # record are kept from the run described in runs/README.md
-trace:
+trace: cosim layout
 	mkdir -p build runs
 	$(SIGNOFF) sim $(CONFIG) trace --corner slow > build/trace_slow.log 2>&1; \
 		status=$$?; cat build/trace_slow.log; test $$status -eq 0 || exit $$status; \
@@ -92,7 +95,7 @@ smoke: cosim
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: cosim
+signoff: cosim layout
 	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 		$(SIGNOFF) run $$config || exit 1; \
 	done

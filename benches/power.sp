@@ -9,6 +9,9 @@ rrail rail_src vrail 10
 venable enable_src 0 pwl(0 0 40n 0 40.1n {vdd} 1700n {vdd} 1700.1n 0)
 renable enable_src enable 50
 
+* the logic's inputs, which drive the routed netlist's own simulation
+.save v(clock) v(reset_n) v(enable)
+
 .tran 5p 2160n 0 20p
 .control
 run

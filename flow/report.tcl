@@ -71,8 +71,24 @@ read_liberty $liberty
 read_db $results/6_final.odb
 read_spef $results/6_final.spef
 
+# block size
+proc report_size {} {
+  set block [ord::get_db_block]
+  set cells 0
+  foreach inst [$block getInsts] {
+    set master [$inst getMaster]
+    if {[$master getType] in {CORE_SPACER CORE_WELLTAP} || [string match "*fill*" [$master getName]]} continue
+    incr cells
+  }
+  set core [$block getCoreArea]
+  set micron [$block getDbUnitsPerMicron]
+  puts "cells, fillers left out: $cells"
+  puts "core area: [format %.1f [expr {double([$core dx]) * [$core dy] / $micron / $micron}]] um2"
+}
+
 # timing, one corner
 if {$mode eq "timing"} {
+  report_size
   set ::clock_tree_built 1
   read_sdc $::env(LIRAS_SDC)
   set_propagated_clock [all_clocks]
@@ -125,103 +141,43 @@ if {$mode eq "pulse"} {
   exit
 }
 
-# block size
-if {$mode eq "power"} {
-  set block [ord::get_db_block]
-  set cells 0
-  foreach inst [$block getInsts] {
-    set master [$inst getMaster]
-    if {[$master getType] in {CORE_SPACER CORE_WELLTAP} || [string match "*fill*" [$master getName]]} continue
-    incr cells
-  }
-  set core [$block getCoreArea]
-  set micron [$block getDbUnitsPerMicron]
-  puts "cells, fillers left out: $cells"
-  puts "core area: [format %.1f [expr {double([$core dx]) * [$core dy] / $micron / $micron}]] um2"
+# Power over the span of a VCD from a simulation of the routed netlist. OpenSTA takes a
+# clock pin's activity from the clock's period and not from the VCD, and won's period is
+# the shortest round, so only a virtual clock is defined here. Every pin must take its
+# activity from the VCD, since OpenSTA would otherwise propagate a default.
+create_clock -name virtual -period 50
+read_vcd -scope $::env(LIRAS_SCOPE) $::env(LIRAS_VCD)
+
+sta::redirect_string_begin
+report_activity_annotation
+set text [sta::redirect_string_end]
+puts $text
+if {![regexp -line {^vcd\s+(\d+)$} $text -> annotated] || ![regexp -line {^unannotated\s+(\d+)$} $text -> unannotated]} {
+  error "no annotation counts in the activity report"
 }
-
-# Power at a continuous 2 MS/s. The SDC's won clock would make OpenSTA toggle the counter
-# at 787 MHz, so the clocks here run at their mean rates over a 500 ns slot: clk at 40 MHz
-# for the whole slot, won at 70 rising edges a slot and the gated upper clock at a quarter
-# of that. Every register output has its own rate below, and gates get theirs from those.
-set slot 500.0
-set rounds 70
-set upper_driver [get_pins -of_objects [get_nets counter.upper_clk] -filter "direction == output"]
-create_clock -name clk -period 25 [get_ports clk]
-create_clock -name won -period [expr {$slot / $rounds}] [get_ports won]
-create_clock -name upper_clk -period [expr {4 * $slot / $rounds}] $upper_driver
-set_sense -type clock -stop_propagation -clocks [get_clocks won] $upper_driver
-set_propagated_clock [all_clocks]
-
-# set_power_activity -activity counts against the fastest clock, not the pin's own, so
-# every rate goes in as a density (transitions a nanosecond).
-proc per_slot {transitions} {
-  return [expr {$transitions / $::slot}]
+if {$annotated == 0} {
+  error "no pin took its activity from $::env(LIRAS_VCD)"
 }
-
-proc count_toggles {bit length} {
-  set toggles 0
-  for {set value 0} {$value < $length} {incr value} {
-    set next [expr {($value + 1) % $length}]
-    incr toggles [expr {(($value ^ $next) >> $bit) & 1}]
-  }
-  return $toggles
-}
-
-set_power_activity -input_ports done -density [per_slot 2]
-set_power_activity -input_ports {enable rst_n} -density 0
-
-# OpenSTA takes a clock behind an AND gate for data and rates it from the gate's inputs,
-# so both gate outputs get their clock's own rate. The controller's gate stays open.
-set gated_driver [get_pins -of_objects [get_nets ctrl.gated_clk] -filter "direction == output"]
-set_power_activity -pins $gated_driver -density [per_slot 40] -duty 0.5
-set_power_activity -pins $upper_driver -density [per_slot [expr {$rounds / 2.0}]] -duty 0.125
-
-# The count runs from 0 to 70 and is cleared, and the phase runs from 0 to 19. The code
-# register and the analog controls change at most once each way a slot, the carry latch
-# opens every fourth round, and the reset and enable synchronisers and active hold at 1.
-set registers [concat [all_registers -edge_triggered] [all_registers -level_sensitive]]
-foreach register $registers {
-  set name [get_full_name $register]
-  if {![regexp {^(?:ctrl|counter)\.(\w+)(?:\\?\[(\d+)\\?\])?\$} $name -> field bit]} {
-    error "register $name has no rate"
-  }
-  set duty 0.5
-  switch $field {
-    prescale { set transitions [count_toggles $bit [expr {$rounds + 1}]] }
-    upper { set transitions [count_toggles [expr {$bit + 2}] [expr {$rounds + 1}]] }
-    phase { set transitions [count_toggles $bit 20] }
-    carry_open { set transitions [expr {$rounds / 2.0}]; set duty 0.25 }
-    done_sync - sample - start - clear_n - code - valid - invalid { set transitions 2 }
-    reset_sync - enable_sync - active - gate_latch { set transitions 0; set duty 1.0 }
-    default { error "register $name has no rate" }
-  }
-  set_power_activity -pins [get_pins -of_objects $register -filter "direction == output"] \
-    -density [per_slot $transitions] -duty $duty
+if {$unannotated != 0} {
+  error "$unannotated pins have no activity from $::env(LIRAS_VCD)"
 }
 
 report_power -digits 6
 set power_uw [expr {[lindex [sta::design_power [sta::cmd_scene]] 3] * 1e6}]
-if {$mode eq "stock_power"} {
-  figure stock_liberty_power_uw $power_uw
-  exit
-}
+figure ${mode}_uw $power_uw
 
-# Hand check: each register's clock pin takes about 31 fJ a cycle at the typical corner
-# (Liberty's CLK energy, 21 fJ with Q low and 32 fJ with Q high, plus 2.8 fF switched at
-# 1.2 V) at its clock's mean rate. The clock tree, the data and the gates come on top.
-set clock_energy 31e-15
-set estimate 0.0
-foreach clock {clk won upper_clk} {
-  set rate [expr {1e9 / [get_property [get_clocks $clock] period]}]
-  set count [llength [all_registers -clock $clock]]
-  puts "registers on $clock: $count"
-  set estimate [expr {$estimate + $count * $clock_energy * $rate}]
+# OpenSTA charges switching to the driving cell's output, so the nets that the input
+# ports drive are left out. Their capacitance goes to the bench, which counts their edges.
+foreach port [get_ports -filter "direction == input"] {
+  set name [get_full_name $port]
+  sta::redirect_string_begin
+  report_net -digits 6 $name
+  set text [sta::redirect_string_end]
+  if {![regexp {Total capacitance: ([0-9.]+)(?:-([0-9.]+))?} $text -> low high]} {
+    error "no capacitance for the net of port $name"
+  }
+  if {$high eq ""} {
+    set high $low
+  }
+  puts [format "port_net_ff %s = %.4f" $name [expr {$high * 1e3}]]
 }
-set estimate_uw [expr {$estimate * 1e6}]
-puts [format "hand estimate, register clock pins only: %.1f uW" $estimate_uw]
-if {$power_uw < $estimate_uw || $power_uw > 4 * $estimate_uw} {
-  error "power of [format %.1f $power_uw] uW is far from the hand estimate"
-}
-figure logic_power_uw $power_uw
-figure energy_per_slot_pj [expr {$power_uw * $slot * 1e-3}]

@@ -2,6 +2,7 @@
 set -euo pipefail
 
 cd "$(dirname "$0")/.."
+stage=${1:-all}
 run=${SIGNOFF_DIR:-build/flow}
 work=$run/orfs
 results=$work/results/ihp-sg13g2/liras/base
@@ -12,6 +13,8 @@ fail() {
   echo "flow: $*" >&2
   exit 1
 }
+
+[[ $stage == all || $stage == route ]] || fail "unknown stage $stage, give all or route"
 
 # tools
 [[ -n ${FLOW_HOME:-} && -f $FLOW_HOME/Makefile ]] || fail "FLOW_HOME does not hold the flow's Makefile"
@@ -41,9 +44,10 @@ logged=$(grep -E 'DRT-0199\]\s+Number of violations = [0-9]+' "$logs/5_2_route.l
 metric=$(grep -oE '"detailedroute__route__drc_errors": *[0-9]+' "$logs/5_2_route.json" | grep -oE '[0-9]+$' || true)
 [[ -n $logged && -n $metric ]] || fail "no violation count in the router's log or metrics"
 [[ $logged == "$metric" ]] || fail "router's log says $logged violations, its metrics $metric"
+[[ $stage == all ]] || exit 0
 
 # one corner a session
-sessions=("slow timing" "fast timing" "slow pulse" "fast pulse" "typ stock_power" "typ power")
+sessions=("slow timing" "fast timing" "slow pulse" "fast pulse")
 for session in "${sessions[@]}"; do
   read -r corner mode <<< "$session"
   log=$run/report_${corner}_$mode.log
@@ -72,23 +76,17 @@ hold_slow=$(value hold_slack_slow_ns slow_timing)
 hold_fast=$(value hold_slack_fast_ns fast_timing)
 pulse_slow=$(value pulse_width_slack_slow_ns slow_pulse)
 pulse_fast=$(value pulse_width_slack_fast_ns fast_pulse)
-power=$(value logic_power_uw typ_power)
-energy=$(value energy_per_slot_pj typ_power)
-stock=$(value stock_liberty_power_uw typ_stock_power)
 
 figures=(
   "setup_slack_ns $(lower "$setup_slow" "$setup_fast")"
   "hold_slack_ns $(lower "$hold_slow" "$hold_fast")"
   "drc_violations $logged"
-  "logic_power_uw $power"
-  "energy_per_slot_pj $energy"
   "setup_slack_slow_ns $setup_slow"
   "setup_slack_fast_ns $setup_fast"
   "hold_slack_slow_ns $hold_slow"
   "hold_slack_fast_ns $hold_fast"
   "pulse_width_slack_slow_ns $pulse_slow"
   "pulse_width_slack_fast_ns $pulse_fast"
-  "stock_liberty_power_uw $stock"
 )
 
 echo "name,value" > "$run/flow.csv"
@@ -98,8 +96,7 @@ for pair in "${figures[@]}"; do
   echo "$name,$number" >> "$run/flow.csv"
 done
 
-for pattern in '^cells' '^core area' '^worst setup path' '^worst hold path' '^narrowest pulse' \
-    '^registers on' '^hand estimate'; do
+for pattern in '^cells' '^core area' '^worst setup path' '^worst hold path' '^narrowest pulse'; do
   lines=$(cat "$run"/report_*.log | grep -E "$pattern" || true)
   [[ -n $lines ]] || fail "no line for $pattern in the reports"
   echo "$lines"

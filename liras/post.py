@@ -5,12 +5,11 @@ from pathlib import Path
 
 import numpy as np
 
-from .conversion import BENCH_CLOCK_NS, SLOT_CLOCKS, find_conversions, total_power
-from .measure import MeasureError, energy, fit_k, local_k, mean_steps, relation_codes
+from .conversion import find_conversions
+from .measure import MeasureError, fit_k, local_k, mean_steps, relation_codes
 from .raw import RawError, read_raw
 
 VLOW_NOMINAL = 0.70
-FLOW_RECORD = Path("runs/flow.csv")
 CODE_RAILS = (0.85, 0.944, 1.038, 1.132, 1.226, 1.32)
 
 
@@ -80,59 +79,7 @@ def codes(wave):
     show("counter_errors", int(sum(c.code != c.won_pulses for c in conversions)))
 
 
-def power(wave):
-    conversions = find_conversions(wave)
-    if len(conversions) != 4:
-        raise MeasureError(f"{len(conversions)} conversions, 4 expected")
-    for conversion in conversions:
-        if not conversion.valid or conversion.invalid:
-            raise MeasureError(f"the conversion at {conversion.start * 1e9:.0f} ns was flagged invalid")
-    slot = SLOT_CLOCKS * BENCH_CLOCK_NS * 1e-9
-    time = wave.time
-    begin = conversions[1].slot_start
-    if begin is None:
-        raise MeasureError("no sample edge opens the second slot")
-    stop = begin + 3 * slot
-    if stop > time[-1]:
-        raise MeasureError("the run ends before three whole slots")
-    total = energy(time, total_power(wave), begin, stop) / (3 * slot)
-    parts = {
-        "vdd_uw": -(wave["vdd"] * wave["i(vdd)"]),
-        "rail_uw": -(wave["rail_src"] * wave["i(vrail)"]),
-        "vlow_uw": -(wave["vlow_src"] * wave["i(vlow)"]),
-    }
-    show("total_uw", total * 1e6)
-    show("slot_energy_pj", total * slot * 1e12)
-    for name, trace in parts.items():
-        show(name, energy(time, trace, begin, stop) / (3 * slot) * 1e6)
-    show("slot_ns", float(conversions[2].start - conversions[1].start) * 1e9)
-    logic = logic_power(FLOW_RECORD)
-    show("logic_uw", logic)
-    show("total_with_logic_uw", total * 1e6 + logic)
-
-
-def logic_power(path):
-    """The routed logic's power at the simulated activity, from the flow's record."""
-    try:
-        lines = Path(path).read_text().splitlines()
-    except OSError as error:
-        raise MeasureError(f"no flow record: {error}") from error
-    found = []
-    for line in lines:
-        fields = [field.strip() for field in line.split(",")]
-        if len(fields) == 2 and fields[0] == "logic_power_uw":
-            try:
-                found.append(float(fields[1]))
-            except ValueError as error:
-                raise MeasureError(f"{path}: garbled logic power {fields[1]!r}") from error
-    if len(found) != 1:
-        raise MeasureError(f"{path} gives the logic power {len(found)} times")
-    if not 0 <= found[0] < 1e3:
-        raise MeasureError(f"{path}: logic power {found[0]} uW is out of range")
-    return found[0]
-
-
-BENCHES = {"conv": conv, "codes": codes, "power": power}
+BENCHES = {"conv": conv, "codes": codes}
 
 
 def main(argv=None):

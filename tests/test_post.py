@@ -97,31 +97,6 @@ def test_codes_needs_six_conversions():
         post.codes(wave)
 
 
-def test_power_of_a_constant_supply(capsys, tmp_path, monkeypatch):
-    record = tmp_path / "flow.csv"
-    record.write_text("name,value\nsetup_slack_ns,0.2\nlogic_power_uw,3.5\n")
-    monkeypatch.setattr(post, "FLOW_RECORD", record)
-    wave, _ = ideal_run([1.2, 1.2, 1.2, 1.2], supply_ma=0.05)
-    post.power(wave)
-    printed = figures(capsys)
-    assert printed["total_uw"] == pytest.approx(60, rel=1e-3)
-    assert printed["vdd_uw"] == pytest.approx(60, rel=1e-3)
-    assert printed["slot_energy_pj"] == pytest.approx(30, rel=1e-3)
-    assert printed["logic_uw"] == pytest.approx(3.5)
-    assert printed["total_with_logic_uw"] == pytest.approx(63.5, rel=1e-3)
-
-
-@pytest.mark.parametrize("text", ["name,value\n", "logic_power_uw,3.x\n", "logic_power_uw,1\nlogic_power_uw,2\n",
-                                  "logic_power_uw,-4\n"])
-def test_logic_power_record_missing_or_garbled(tmp_path, text):
-    with pytest.raises(MeasureError):
-        post.logic_power(tmp_path / "absent.csv")
-    record = tmp_path / "flow.csv"
-    record.write_text(text)
-    with pytest.raises(MeasureError):
-        post.logic_power(record)
-
-
 def test_raw_round_trip(tmp_path):
     wave, _ = ideal_run([1.0])
     path = tmp_path / "conv.raw"
