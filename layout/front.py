@@ -538,26 +538,25 @@ def mutex_tier(cell):
         risers.append((grant + "_b", sign * (starts[5] - 0.65)))
 
     # each latch node has its drains on one track and the other node's gates on
-    # the next, so the two nodes change tracks at the axis: n1 on Metal4, n2 on
-    # Metal5, each the mirror image of the other
+    # the next, so both nodes change tracks at the axis on Metal4 with a Metal5
+    # bridge, each the mirror image of the other except that the two bridges,
+    # which must cross, stand one track apart
     low, high = tier.tracks["n1<"], tier.tracks["n1>"]
-    for net, x1, x2, metal in (("n1", -1.0, 0.6, "m4"), ("n2", 1.0, -0.6, "m5")):
-        crossover(cell, low, high, x1, x2, metal)
+    middle = (low + high) / 2
+    for net, x1, x2, bridge in (("n1", -1.05, 0.6, middle - track_pitch / 2),
+                                ("n2", 1.05, -0.6, middle + track_pitch / 2)):
+        crossover(cell, low, high, x1, x2, bridge)
         tier.anchors += [(net, x1), (net, x2)]
     return {"half": end, "risers": risers}
 
 
-def crossover(cell, low, high, x1, x2, metal):
-    # from (x1, low) up to the middle, across and up to (x2, high)
-    middle = (low + high) / 2
+def crossover(cell, low, high, x1, x2, bridge):
+    # up from (x1, low) and down from (x2, high) on Metal4, joined on Metal5
     for x, y in ((x1, low), (x2, high)):
         cell.via("m3", x, y)
-        if metal == "m5":
-            cell.box("m4", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
-            cell.via("m4", x, y)
-    cell.box(metal, x1 - 0.1, low - 0.15, x1 + 0.1, middle + 0.1)
-    cell.box(metal, min(x1, x2) - 0.1, middle - 0.1, max(x1, x2) + 0.1, middle + 0.1)
-    cell.box(metal, x2 - 0.1, middle - 0.1, x2 + 0.1, high + 0.15)
+        cell.via("m4", x, bridge)
+        cell.box("m4", x - 0.1, min(y, bridge) - 0.15, x + 0.1, max(y, bridge) + 0.15)
+    cell.box("m5", min(x1, x2) - 0.15, bridge - 0.1, max(x1, x2) + 0.15, bridge + 0.1)
 
 
 def main():

@@ -8,8 +8,9 @@ xchains ln vsense vlow_int so ro vss chain_pair
 xshifters ln so ro xa xb vdd vss shifter_pair
 
 * request mask
-* each request is masked by the other grant, so a loser still pending when
-* the winner withdraws is never granted
+* a request is masked only while the other grant is high, so a pending loser
+* is safe only because it resets within about 1.4 ps of the winner, long
+* before the winner's grant falls (about 100 ps)
 xmask1 gb xa r1 vdd vss mask
 xmask2 ga xb r2 vdd vss mask
 
