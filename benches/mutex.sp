@@ -63,20 +63,25 @@ set num_threads=1
 set worst_delay = 0
 set worst_glitch = 0
 set worst_release = 0
-set least_skew = 1
+set worst_skew_error = 0
 set failures = 0
 
 * both orders, r2 after r1 by +1 ps and by -1 ps at the mutex inputs
-* the first run of each order measures the achieved skew and the second
-* corrects the source lag by the error, because kickback from the latch makes
-* the two paths differ slightly
+* kickback from the latch makes the two paths differ slightly, so each order
+* is rerun with its source lag corrected by the measured error, six runs at
+* most, until its skew is within 0.1 ps of the target
+* the grant grows by about tau ln 2 each time the skew halves, so an order
+* left at 2 ps would read tens of ps fast
 foreach target 1e-12 -1e-12
-  let lag = -$target
-  set pass = 0
-  while $pass < 2
+  let aim = $target
+  let lag = -aim
+  let skew_error = 1
+  let passes = 0
+  while passes < 6
     alterparam sense_lag = $&lag
     reset
     run
+    let passes = passes + 1
     meas tran vcore find v(vdd) at=1.9n
     let high = vcore
     let half = high/2
@@ -84,14 +89,15 @@ foreach target 1e-12 -1e-12
     let t2 = -1
     meas tran t1 when v(r1)=$&half rise=1 td=1.9n
     meas tran t2 when v(r2)=$&half rise=1 td=1.9n
-    if $pass = 0
-      if t1 > 0 and t2 > 0
-        let lag = lag + (t2 - t1) - $target
-      end
-      set pass = 1
-    else
-      set pass = 2
+    if t1 < 0 or t2 < 0
+      let skew_error = 1
+      break
     end
+    let skew_error = abs(t2 - t1 - aim)
+    if skew_error <= 0.1e-12
+      break
+    end
+    let lag = lag + (t2 - t1) - aim
   end
 
   let settled = 0.97*high
@@ -129,7 +135,6 @@ foreach target 1e-12 -1e-12
   if high - winner_low > glitch
     let glitch = high - winner_low
   end
-  let request_skew = abs(t2 - t1)
   if t1 < 0 or t2 < 0 or delay > 0.5
     echo "no request or no single grant"
     let failed = $failures + 1
@@ -140,7 +145,7 @@ foreach target 1e-12 -1e-12
   let skew_ps = (t2 - t1)*1e12
   let delay_ps = delay*1e12
   let release_ps = release*1e12
-  echo "r2 after r1 by $&skew_ps ps: grant after $&delay_ps ps, glitch $&glitch V, release after $&release_ps ps"
+  echo "r2 after r1 by $&skew_ps ps after $&passes runs: grant after $&delay_ps ps, glitch $&glitch V, release after $&release_ps ps"
   if delay > $worst_delay
     set worst_delay = "$&delay"
   end
@@ -150,16 +155,16 @@ foreach target 1e-12 -1e-12
   if release > $worst_release
     set worst_release = "$&release"
   end
-  if request_skew < $least_skew
-    set least_skew = "$&request_skew"
+  if skew_error > $worst_skew_error
+    set worst_skew_error = "$&skew_error"
   end
 end
 
 let grant_delay_ps = $worst_delay*1e12
-let request_skew_ps = $least_skew*1e12
+let request_skew_error_ps = $worst_skew_error*1e12
 let glitch_v = $worst_glitch
 let grant_release_ps = $worst_release*1e12
-echo "request_skew_ps = $&request_skew_ps"
+echo "request_skew_error_ps = $&request_skew_error_ps"
 echo "grant_delay_ps = $&grant_delay_ps"
 echo "glitch_v = $&glitch_v"
 echo "grant_release_ps = $&grant_release_ps"
