@@ -62,7 +62,6 @@ let cp_sum = 0
 let cp_low = 1e6
 let cp_high = 0
 let span = 0
-let qref = -1
 let failures = 0
 
 foreach sense 0.70 0.85 1.0 1.15 1.32
@@ -71,21 +70,32 @@ foreach sense 0.70 0.85 1.0 1.15 1.32
   save i(vsense) i(vlow) v(ra) v(vdd)
   tran 2p 31n
   let sense_charge = 0
-  let low_charge = 0
   let edges_seen = -1
 
   * eight whole rounds after two to settle
   meas tran sense_charge integ i(vsense) from=7n to=31n
   meas tran low_charge integ i(vlow) from=7n to=31n
   meas tran edges_seen when v(ra)=0.6 rise=10
-  if sense_charge >= 0 | low_charge >= 0 | edges_seen < 0
+
+  * the reference chain draws charge every round, so an integral that is
+  * missing, zero or positive is a failed measure
+  let low_drawn = 0
+  if low_charge < 0
+    let low_drawn = 1
+  end
+  if sense_charge >= 0 | low_drawn < 1 | edges_seen < 0
     let failures = failures + 1
   end
   let cp = -sense_charge / 8 / $sense * 1e15
   let cp_sum = cp_sum + cp
   if $sense = 0.70
     let cp_first = cp
-    let qref = -low_charge / 8 * 1e15
+    if low_drawn
+      let qref = -low_charge / 8 * 1e15
+      echo "qref_fc = $&qref"
+    else
+      echo "no charge integral from vlow at 0.70 V"
+    end
   end
   if cp < cp_low
     let cp_low = cp
@@ -120,7 +130,6 @@ let span = 100 * (k_high - k_low) / k_first
 
 echo "csense_pf = $&csense_pf"
 echo "k_span_pct = $&span"
-echo "qref_fc = $&qref"
 echo "kstep_failed_measures = $&failures"
 quit
 .endc
