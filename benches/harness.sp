@@ -49,5 +49,5 @@ cdone done 0 2f
 
 * saved for the measurements
 .save v(vdd) v(rail_src) v(vlow_src) v(vlow_int) v(sample) v(start) v(done) v(won)
-+ v(xcore.xfront.clk) v(xcore.vsense) v(valid) v(invalid) v(code0) v(code1) v(code2) v(code3)
++ v(vrail) v(xcore.xfront.clk) v(xcore.vsense) v(valid) v(invalid) v(code0) v(code1) v(code2) v(code3)
 + v(code4) v(code5) v(code6) v(code7) i(vdd) i(vrail) i(vlow)

@@ -81,6 +81,20 @@ def timed_out(time, launches, vsense, start, end):
             f" vsense {level[0]:.4f} V at the first and {level[1]:.4f} V at the last")
 
 
+def sample_offset(wave, conversion):
+    """vsense at the first launch minus the rail as the switch opens, at the last fall of sample
+    before the conversion's start."""
+    time = wave.time
+    falls = edges(time, wave["sample"], supply(wave), "fall")
+    falls = falls[falls < conversion.start]
+    if len(falls) == 0:
+        raise MeasureError(f"sample never fell before the start at {conversion.start * 1e9:.1f} ns")
+    level = float(np.interp(falls[-1], time, wave["vrail"]))
+    if not 0 < level < 2.0:
+        raise MeasureError(f"the rail reads {level} V as sample falls at {falls[-1] * 1e9:.1f} ns")
+    return conversion.vhigh - level
+
+
 def find_conversions(wave, core="xcore", with_logic=True):
     """Every conversion of a run: from each rising start to the done that follows it."""
     time = wave.time

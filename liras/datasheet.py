@@ -43,6 +43,8 @@ ROWS = {
     "round_time": ("Mean round at a 1.32 V rail", TRANSISTORS, False),
     "k_typical": ("k fitted to the six codes", TRANSISTORS, False),
     "k_top": ("Local k of the top interval, 1.226 to 1.32 V", TRANSISTORS, False),
+    "sampled_rail": ("vsense at the first launch minus the rail as sample falls, largest of the six",
+                     TRANSISTORS, False),
     "mutex_grant_slow": ("MUTEX grant after the later request, requests 1 ps apart", SCHEMATIC, False),
     "mutex_request_skew": ("MUTEX request skew minus its 1 ps target, worse order", SCHEMATIC, False),
     "slot_energy": ("Energy of one 500 ns slot at a 1.2 V rail", TRANSISTORS, False),

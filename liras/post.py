@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .conversion import BENCH_CLOCK_NS, SLOT_CLOCKS, find_conversions, total_power
+from .conversion import BENCH_CLOCK_NS, SLOT_CLOCKS, find_conversions, sample_offset, total_power
 from .measure import MeasureError, energy, fit_k, local_k, mean_steps, relation_codes
 from .raw import RawError, read_raw
 
@@ -34,6 +34,7 @@ def conv(wave):
     show("rounds", result.rounds)
     show("counter_error", result.code - result.won_pulses)
     show("vhigh_v", result.vhigh)
+    show("sample_offset_mv", sample_offset(wave, result) * 1e3)
     show("vsense_deciding_v", result.vsense_deciding)
     show("vlow_deciding_v", result.vlow_deciding)
     show("vlow_sag_mv", (VLOW_NOMINAL - result.vlow_deciding) * 1e3)
@@ -78,6 +79,11 @@ def codes(wave):
         show(f"k_interval{index + 1}", float(value))
     show("relation_worst_index", int(np.argmax(np.abs(code - relation_codes(vhigh, vlow, k)))))
     show("counter_errors", int(sum(c.code != c.won_pulses for c in conversions)))
+
+    offsets = np.array([sample_offset(wave, conversion) for conversion in conversions])
+    worst = int(np.argmax(np.abs(offsets)))
+    show("sample_offset_mv", float(offsets[worst]) * 1e3)
+    show("sample_offset_worst_index", worst)
 
 
 def power(wave):

@@ -15,30 +15,34 @@ def square(time, rises, width, level=VDD):
     return signal
 
 
-def ideal_run(vhighs, k=0.0072, vlow=0.70, round_ns=2.0, supply_ma=1.0, drop_code=0):
+def ideal_run(vhighs, k=0.0072, vlow=0.70, round_ns=2.0, supply_ma=1.0, drop_code=0, offsets=None):
     """An ideal converter, one 500 ns slot for each rail level, on a 5 ps grid.
 
-    vsense falls by a factor (1 - k) 0.3 ns after each launch that it wins. The
-    logic's code is the won count plus drop_code, so that a bench can be given
-    a counter that is off.
+    vrail stands at each level from its slot's sample edge, and vsense samples
+    it with the slot's entry of offsets added. vsense falls by a factor (1 - k)
+    0.3 ns after each launch that it wins. The logic's code is the won count
+    plus drop_code, so that a bench can be given a counter that is off.
     """
+    offsets = np.zeros(len(vhighs)) if offsets is None else offsets
     slot = 500e-9
     time = np.arange(0, slot * len(vhighs) + 50e-9, STEP)
     vectors = {name: np.zeros_like(time) for name in
                ["sample", "start", "done", "won", "xcore.xfront.clk", "valid", "invalid"]}
     vectors["xcore.vsense"] = np.zeros_like(time)
+    vectors["vrail"] = np.zeros_like(time)
     vectors["vlow_int"] = np.full_like(time, vlow)
     bits = np.zeros((8, len(time)))
     expected = []
-    for index, vhigh in enumerate(vhighs):
+    for index, (vhigh, offset) in enumerate(zip(vhighs, offsets, strict=True)):
         begin = 10e-9 + index * slot
         vectors["sample"] += square(time, [begin], 100e-9)
         start = begin + 125e-9
-        level = vhigh
+        level = vhigh + offset
         launch = start + 1e-9
         rounds = 0
         window = time >= begin
-        vectors["xcore.vsense"][window] = vhigh
+        vectors["vrail"][window] = vhigh
+        vectors["xcore.vsense"][window] = level
         while True:
             vectors["xcore.xfront.clk"] += square(time, [launch], round_ns * 0.5e-9)
             if level <= vlow:

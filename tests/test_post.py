@@ -2,13 +2,13 @@ import numpy as np
 import pytest
 
 from liras import post
-from liras.conversion import find_conversions
+from liras.conversion import find_conversions, sample_offset
 from liras.measure import MeasureError
 from liras.raw import RawError, Waveform, read_raw
 
 from .synthetic import ideal_run, raw_header_only, write_binary_raw
 
-NAMES = ["sample", "start", "done", "won", "xcore.xfront.clk", "xcore.vsense", "vlow_int", "vdd",
+NAMES = ["sample", "start", "done", "won", "xcore.xfront.clk", "xcore.vsense", "vlow_int", "vdd", "vrail",
          "valid", "invalid", "rail_src", "vlow_src"] + [f"code{bit}" for bit in range(8)]
 
 
@@ -120,6 +120,69 @@ def test_logic_power_record_missing_or_garbled(tmp_path, text):
     record.write_text(text)
     with pytest.raises(MeasureError):
         post.logic_power(record)
+
+
+@pytest.mark.parametrize("offset_mv", [1.3, -0.7])
+def test_conv_sample_offset(capsys, offset_mv):
+    wave, _ = ideal_run([1.0], offsets=[offset_mv * 1e-3])
+    post.conv(wave)
+    assert figures(capsys)["sample_offset_mv"] == pytest.approx(offset_mv, abs=1e-6)
+
+
+def test_sample_offset_reads_the_rail_as_sample_falls():
+    wave, _ = ideal_run([1.0], offsets=[0.4e-3])
+    time = wave.time
+    vectors = dict(wave.vectors)
+    # the rail ramps up 2 mV while sampling and steps 5 mV up 2 ns after
+    # sample falls at 110 ns, so the rise, the fall and the launch read apart
+    ramp = 1.0 - 2e-3 + 2e-3 * (time - 10e-9) / 100e-9
+    vectors["vrail"] = np.where(time < 110e-9, ramp, np.where(time < 112e-9, 1.0, 1.005))
+    vectors["xcore.vsense"] = np.where(time < 110e-9, ramp, wave["xcore.vsense"])
+    moved = Waveform(vectors)
+    (conversion,) = find_conversions(moved)
+    assert sample_offset(moved, conversion) == pytest.approx(0.4e-3, abs=1e-7)
+
+
+@pytest.mark.parametrize("offsets_mv, worst", [
+    ([0.3, -1.1, 0.9, 0.2, -0.4, 0.6], 1),
+    ([-0.5, 0.4, -0.8, 1.4, 0.1, -1.2], 3),
+])
+def test_codes_sample_offset_is_the_worst_by_magnitude(capsys, offsets_mv, worst):
+    wave, _ = ideal_run(post.CODE_RAILS, offsets=np.array(offsets_mv) * 1e-3)
+    post.codes(wave)
+    printed = figures(capsys)
+    assert printed["sample_offset_mv"] == pytest.approx(offsets_mv[worst], abs=1e-6)
+    assert printed["sample_offset_worst_index"] == worst
+
+
+def test_sample_offset_without_the_rail_fails(tmp_path):
+    wave, _ = ideal_run([1.0])
+    vectors = dict(wave.vectors)
+    del vectors["vrail"]
+    with pytest.raises(RawError, match="no vector vrail"):
+        post.conv(Waveform(vectors))
+    write_binary_raw(tmp_path / "conv.raw", wave, [name for name in NAMES if name != "vrail"]
+                     + ["i(vdd)", "i(vrail)", "i(vlow)"])
+    assert post.main(["conv", str(tmp_path / "conv.raw")]) == 1
+
+
+@pytest.mark.parametrize("rail", [np.nan, 0.0, 5.0])
+def test_sample_offset_of_a_garbled_rail_fails(rail):
+    wave, _ = ideal_run([1.0])
+    (conversion,) = find_conversions(wave)
+    vectors = dict(wave.vectors)
+    vectors["vrail"] = np.full_like(wave.time, rail)
+    with pytest.raises(MeasureError, match="the rail reads"):
+        sample_offset(Waveform(vectors), conversion)
+
+
+def test_sample_offset_without_a_sample_fall_fails():
+    wave, _ = ideal_run([1.0])
+    (conversion,) = find_conversions(wave)
+    vectors = dict(wave.vectors)
+    vectors["sample"] = np.where(wave.time > 5e-9, wave["vdd"], 0.0)
+    with pytest.raises(MeasureError, match="sample never fell"):
+        sample_offset(Waveform(vectors), conversion)
 
 
 def test_raw_round_trip(tmp_path):
