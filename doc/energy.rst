@@ -75,9 +75,54 @@ or 3.5 pJ a slot, provided that ln still rises as fast at the lowest rail (k
 must not follow the rail) and still falls as fast. The launch edge is on the
 round's path, and the overlap lasts about 0.3 ns against 0.11 ns of margin
 in the slow round, so the pull-down must not be made to wait for the
-shifter. The other blocks are sized for the MUTEX grant at slow (552
-ps against 600 ps) and the slow round (2.59 ns against 2.7 ns), so the plan
-takes nothing from them.
+shifter.
+
+The predriver therefore takes clk_b on both devices, and the rail-domain
+shifter goes. This is the one PMOS on the rail whose gate is driven from the
+core domain. With the rail 0.24 V above vdd it stands 0.24 V short of its
+source while clk is low, leaks about 1.6 uA at ff and 110 C (35 nA with the
+shifter), and the 3 um pull-down holds drive within a millivolt of ground.
+At typical the rail and vdd are equal and it is off. A pull-up of 1.6 um
+launches ln faster than the shifter did at every corner. Scratch runs of the
+launch, the chains, the shifters and the masks (schematic, vsense 1.0 V,
+eight rounds at 3 ns) gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, rail
+     - Rail charge a round, shifter
+     - Without
+     - clk to ln falling, shifter
+     - Without
+   * - typ, 1.2 V
+     - 140 fC
+     - 100 fC
+     - 267 ps
+     - 229 ps
+   * - slow, 0.85 V
+     - 97 fC
+     - 72 fC
+     - 814 ps
+     - 614 ps
+   * - slow, 1.2 V
+     - 151 fC
+     - 95 fC
+     - 332 ps
+     - 308 ps
+   * - fast, 1.32 V
+     - 171 fC
+     - 121 fC
+     - 202 ps
+     - 173 ps
+
+The switched charge from vsense rises with the rail by 5.8 % at typical
+against 5.5 % with the shifter, and by 5.9 % against 5.3 % at slow. The
+kstep bench (schematic) gives a span of k over the chain supply of 3.9, 9.4
+and 3.0 % at typ, slow and fast, and the trace bench a slow round of 1.99 ns
+against 2.04 ns. With vdd at 0 the pull-up is on and holds drive at the rail,
+so ln stays low and the 12 um driver carries no current, where the floating
+shifter let the rail draw 26 uA (powerup bench, schematic: 1.6 nA).
 
 Logic
 -----
