@@ -384,34 +384,27 @@ def draw_front(layout):
 
 
 def launch_tier(cell):
-    shift_n = dict(w=1.0, l=0.13, ng=1)
-    shift_p = dict(w=0.4, l=0.13, ng=1)
     drive_n = dict(w=3.0, l=0.13, ng=2)
-    drive_p = dict(w=0.8, l=0.13, ng=1)
+    drive_p = dict(w=1.6, l=0.13, ng=1)
     ln_n = dict(w=3.0, l=0.13, ng=2)
     ln_p = dict(w=12.0, l=0.13, ng=8)
     chain_p = dict(w=1.6, l=0.8, ng=2)
     chain_n = dict(w=0.5, l=0.13, ng=1)
 
-    rows = {"n": finger_height(shift_n, drive_n, ln_n, chain_n), "p": finger_height(shift_p, drive_p, ln_p, chain_p)}
-    tier = cell.tier("p", rows, 2.5, ["-", "-", "-", "-", "shift_p", "shift_n", "-", "ln", "so|ro", "drive", "clk",
-                                      "clk_b"])
+    rows = {"n": finger_height(drive_n, ln_n, chain_n), "p": finger_height(drive_p, ln_p, chain_p)}
+    tier = cell.tier("p", rows, 2.0, ["-"] * 7 + ["ln", "so|ro", "drive", "-", "clk_b"])
 
     # ln driver on the axis
     tier.row("n").mos(-width(ln_n) / 2, g="drive", a="vss", b="ln", rail="vss", every=True, **ln_n)
     tier.row("p").mos(-width(ln_p) / 2, g="drive", a="vrail", b="ln", rail="vrail", every=True, **ln_p)
 
-    # level shifter to the left, predriver to the right
-    inner = width(ln_p) / 2 + column_gap + 0.5
-    left, left_end = place(tier, inner, [
-        dict(n=dict(g="clk", a="vss", b="shift_n", rail="vss", **shift_n),
-             p=dict(g="shift_p", a="vrail", b="shift_n", rail="vrail", **shift_p)),
-        dict(n=dict(g="clk_b", a="vss", b="shift_p", rail="vss", **shift_n),
-             p=dict(g="shift_n", a="vrail", b="shift_p", rail="vrail", **shift_p))], mirror=True)
-    right, right_end = place(tier, inner, [
-        dict(n=dict(g="clk_b", a="vss", b="drive", rail="vss", **drive_n),
-             p=dict(g="shift_n", a="vrail", b="drive", rail="vrail", **drive_p))])
-    reach = max(left_end, right_end) + 0.3
+    # predriver to the left, its pull-down beside the narrow ln nmos. On the
+    # sense side the tie offset came out 0.18 mV lower than on the reference side.
+    _, n_end = place(tier, width(ln_n) / 2 + column_gap + 0.5, [
+        dict(n=dict(g="clk_b", a="vss", b="drive", rail="vss", **drive_n))], mirror=True)
+    _, p_end = place(tier, width(ln_p) / 2 + column_gap + 0.5, [
+        dict(p=dict(g="clk_b", a="vrail", b="drive", rail="vrail", **drive_p))], mirror=True)
+    reach = max(n_end, p_end) + 0.3
     tier.row("p").supply("vrail", -reach, reach)
 
     # stage-1 pmos in its own well with a dummy at each end, reset nmos across
@@ -430,7 +423,7 @@ def launch_tier(cell):
         prow.supply(supply, well, end)
 
     chain = x + 0.15 + step
-    return {"half": end, "risers": [("so", -chain), ("ro", chain), ("clk", -left[0] - gate_left)]}
+    return {"half": end, "risers": [("so", -chain), ("ro", chain)]}
 
 
 def clk_tier(cell):
