@@ -15,10 +15,14 @@ Blocks
    * - Block
      - Function
    * - launch
-     - Shifts clk into the rail domain and drives ln, one net for both
-       chains. ln falls when clk rises. The pull-down of the ln driver's
-       gate is driven by clk_b directly, so ln starts rising one gate after
-       clk falls.
+     - Drives ln, one net for both chains, from the rail. ln falls when
+       clk rises. Both predriver devices take clk_b, as in an inverter, so
+       ln follows clk through three gates in either direction. With the
+       rail 0.24 V above vdd, the pull-up stands 0.24 V short of off while
+       clk is low and leaks about 1.8 uA at ff and 110 C, which the 3 um
+       pull-down holds within a millivolt of ground. A pull-up gated from a
+       rail-domain shifter stayed on until the shifter flipped and fought
+       the pull-down for about 42 fC a round.
    * - chain_pair
      - One stage a chain. The stage-1 PMOS (1.6/0.8 um, two fingers) is
        supplied from vsense or vlow_int and carries the arbitrated rising
@@ -90,6 +94,11 @@ Hazards
   rail. The lnb inverter's PMOS is partly on when ln stands at a 0.85 V rail
   with vdd at 1.32 V, and the NMOS holds lnb low enough to keep the
   precharge on.
+- Every PMOS of the front end with its source on the rail has its gate
+  driven from the rail domain, except the predriver pull-up (XMP4). Its
+  gate is clk_b, because a gate from a rail-domain shifter kept it on after
+  clk fell, in a fight with the pull-down. Its leakage while clk is low is
+  held by the pull-down (launch, under Blocks).
 - clk may rise while the previous grant is still falling (one filter delay).
   The next race needs the launch, stage 1 and the shifter before a request
   reaches the mask, far longer.
