@@ -8,15 +8,15 @@ XMN1 clk_b clk vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.087p as=0.087p pd=1.18u 
 
 * predriver
 * both devices take clk_b, so they never conduct together. With the rail 0.24 v above
-* vdd the pull-up stands 0.24 v short of its source and leaks about 1.6 ua at ff and
+* vdd the pull-up stands 0.24 v short of its source and leaks about 1.8 ua at ff and
 * 110 c while clk is low; the pull-down holds drive within a millivolt of ground.
 * A pull-up gated from a rail-domain shifter stayed on until the shifter flipped and
 * fought the pull-down for about 42 fc a round.
-XMP4 drive clk_b vrail vrail sg13_lv_pmos w=1.6u l=0.13u ad=0.464p as=0.464p pd=3.78u ps=3.78u $ launches ln at 0.41 ns at a 0.85 v rail, slow, against 0.81 ns with the shifter
-XMN4 drive clk_b vss vss sg13_lv_nmos w=3.0u l=0.13u ad=0.87p as=0.87p pd=6.58u ps=6.58u $ pulls the 12 um gate down straight from clk_b, so ln rises as fast at the lowest rail as at the highest
+XMP4 drive clk_b vrail vrail sg13_lv_pmos w=1.6u l=0.13u ad=0.464p as=0.464p pd=3.78u ps=3.78u $ launches ln about 0.2 ns sooner than the shifter did at a 0.85 v rail, slow
+XMN4 drive clk_b vss vss sg13_lv_nmos w=3.0u l=0.13u ad=0.87p as=0.87p pd=6.58u ps=6.58u $ pulls the 12 um gate down straight from clk_b, so ln rises fast at the lowest rail too
 
 * ln driver
-XMP5 ln drive vrail vrail sg13_lv_pmos w=12.0u l=0.13u ad=3.48p as=3.48p pd=24.58u ps=24.58u $ a fast rise at the lowest rail traps the stage-1 channel charge as at the highest, which keeps k flat over the rail
+XMP5 ln drive vrail vrail sg13_lv_pmos w=12.0u l=0.13u ng=8 ad=2.28p as=2.73p pd=15.04u ps=18.64u $ a fast rise at the lowest rail leaves about the stage-1 channel charge that the highest does, so k follows the rail little
 XMN5 ln drive vss vss sg13_lv_nmos w=3.0u l=0.13u ad=0.87p as=0.87p pd=6.58u ps=6.58u $ sharp falling ln limits crowbar charge in stage 1
 
 .ends launch
