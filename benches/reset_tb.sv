@@ -2,8 +2,8 @@
 
 module reset_tb;
 
-    localparam real    ClockNs   = 25.0;
-    localparam integer RunClocks = 90;
+    localparam real    ClockNs   = 50.0;
+    localparam integer RunClocks = 45;
     localparam integer Outputs   = 13;
 
     logic       clk;

@@ -8,7 +8,7 @@ from pathlib import Path
 from typing import NamedTuple
 
 ROOT = Path(__file__).resolve().parents[1]
-FIT = "runs/model_fit_typ.txt"
+FIT = "tests/cases/model_fit_typ.txt"
 LOGIC = ["rtl/liras_digital.sv", "rtl/liras_ctrl.sv", "rtl/liras_counter.sv"]
 COMPILE_SECONDS = 120
 

@@ -5,11 +5,14 @@ module liras_counter (
 );
 
     logic [1:0] prescale;
-    logic [5:0] upper;
-    logic       carry_open;
-    logic       upper_clk;
+    logic [1:0] middle;
+    logic [3:0] upper;
+    logic       open_middle;
+    logic       clock_middle;
+    logic       open_upper;
+    logic       clock_upper;
 
-    // prescaler on every round
+    // prescaler, every round
     always_ff @(posedge won or negedge clear_n) begin
         if (!clear_n)
             prescale <= '0;
@@ -17,22 +20,39 @@ module liras_counter (
             prescale <= prescale + 2'd1;
     end
 
-    // The upper bits see only every fourth won edge, so their paths are
-    // timed over four rounds (multicycle). The gate opens while won is low.
+    // Each gate's latch is transparent while its clock is low and holds the
+    // carry through the high phase. Open while the clock is high, it would
+    // follow the carry as it changes within the pulse and pass extra edges.
     always_latch begin
         if (!won)
-            carry_open = &prescale;
+            open_middle = &prescale;
     end
 
-    assign upper_clk = won & carry_open;
+    assign clock_middle = won & open_middle;
 
-    always_ff @(posedge upper_clk or negedge clear_n) begin
+    // bits 2 and 3, every fourth round
+    always_ff @(posedge clock_middle or negedge clear_n) begin
+        if (!clear_n)
+            middle <= '0;
+        else
+            middle <= middle + 2'd1;
+    end
+
+    always_latch begin
+        if (!clock_middle)
+            open_upper = &middle;
+    end
+
+    assign clock_upper = clock_middle & open_upper;
+
+    // bits 4 to 7, every sixteenth round
+    always_ff @(posedge clock_upper or negedge clear_n) begin
         if (!clear_n)
             upper <= '0;
         else
-            upper <= upper + 6'd1;
+            upper <= upper + 4'd1;
     end
 
-    assign count = {upper, prescale};
+    assign count = {upper, middle, prescale};
 
 endmodule

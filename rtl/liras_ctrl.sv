@@ -12,11 +12,10 @@ module liras_ctrl (
     output logic       invalid
 );
 
-    localparam int SlotClocks   = 20;
-    localparam int SampleClocks = 4;
-    localparam int OpenPhase    = SampleClocks;
-    localparam int StartPhase   = OpenPhase + 1;
-    localparam int LastPhase    = SlotClocks - 1;
+    localparam int SlotClocks  = 10;
+    localparam int StartEdge   = 2;
+    localparam int StopEdge    = 8;
+    localparam int CaptureEdge = 9;
 
     logic [1:0] reset_sync;
     logic       reset_n;
@@ -25,14 +24,15 @@ module liras_ctrl (
     logic       gate_latch;
     logic       gated_clk;
     logic       active;
-    logic [4:0] phase;
-    logic [1:0] done_sync;
+    logic [3:0] phase;
     logic       next_active;
-    logic [4:0] next_phase;
-    logic       done_seen;
-    logic       timeout;
+    logic [3:0] next_phase;
+    logic       done_flag;
+    logic       capture_open;
+    logic       capture_hold;
+    logic       capture_clk;
 
-    // reset release and enable, on the free-running clock
+    // reset release
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n)
             reset_sync <= '0;
@@ -42,14 +42,17 @@ module liras_ctrl (
 
     assign reset_n = reset_sync[1];
 
-    always_ff @(posedge clk or negedge reset_n) begin
-        if (!reset_n)
+    // The enable synchroniser leaves reset with rst_n, not with reset_n, so
+    // that it fills alongside the reset synchroniser and the first slot
+    // begins on the third clock after rst_n and enable rise.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
             enable_sync <= '0;
         else
             enable_sync <= {enable_sync[0], enable};
     end
 
-    // clock gate
+    // controller clock gate, closed while idle
     assign gate_open = enable_sync[1] | active;
 
     always_latch begin
@@ -59,14 +62,14 @@ module liras_ctrl (
 
     assign gated_clk = clk & gate_latch;
 
-    // slot sequence
+    // slot sequence, phase n after edge n
     always_comb begin
-        if (!active || phase == 5'(LastPhase)) begin
+        if (!active || phase == 4'(SlotClocks - 1)) begin
             next_active = enable_sync[1];
             next_phase  = '0;
         end else begin
             next_active = 1'b1;
-            next_phase  = phase + 5'd1;
+            next_phase  = phase + 4'd1;
         end
     end
 
@@ -80,20 +83,6 @@ module liras_ctrl (
         end
     end
 
-    // done synchroniser
-    always_ff @(posedge gated_clk or negedge reset_n) begin
-        if (!reset_n)
-            done_sync <= '0;
-        else
-            done_sync <= {done_sync[0], done};
-    end
-
-    // A conversion ends at the first edge that sees done through the
-    // synchroniser, and at the latest on the edge into the last phase, so
-    // done must rise within the twelve clocks after start.
-    assign done_seen = start & done_sync[1];
-    assign timeout   = start & ~done_sync[1] & (next_phase == 5'(LastPhase));
-
     // analog controls
     always_ff @(posedge gated_clk or negedge reset_n) begin
         if (!reset_n) begin
@@ -101,30 +90,43 @@ module liras_ctrl (
             clear_n <= 1'b0;
             start   <= 1'b0;
         end else begin
-            sample <= next_active & (next_phase < 5'(SampleClocks));
-
-            if (done_seen || timeout || !next_active) begin
-                clear_n <= 1'b0;
-                start   <= 1'b0;
-            end else if (next_phase == 5'(OpenPhase)) begin
-                clear_n <= 1'b1;
-            end else if (next_phase == 5'(StartPhase)) begin
-                start <= 1'b1;
-            end
+            sample  <= next_active && next_phase == '0;
+            clear_n <= next_active && next_phase != '0;
+            start   <= next_active && next_phase >= 4'(StartEdge) && next_phase < 4'(StopEdge);
         end
     end
 
-    // Codes above 127 lie outside the converter's range and are flagged
-    // invalid. The code register takes the count at every end of conversion.
-    always_ff @(posedge gated_clk or negedge reset_n) begin
+    // done flag, cleared with the counter
+    always_ff @(posedge done or negedge clear_n) begin
+        if (!clear_n)
+            done_flag <= 1'b0;
+        else
+            done_flag <= 1'b1;
+    end
+
+    // The code register's gate runs on the bench clock itself rather than on
+    // the gated clock, so that the first clock of a reset sets it to hold.
+    // Its clock is parked high, which keeps the registers' master latches
+    // closed while the count moves.
+    assign capture_open = active && phase == 4'(CaptureEdge - 1);
+
+    always_latch begin
+        if (clk)
+            capture_hold = ~capture_open;
+    end
+
+    assign capture_clk = clk | capture_hold;
+
+    // code register
+    always_ff @(posedge capture_clk or negedge reset_n) begin
         if (!reset_n) begin
             code    <= '0;
             valid   <= 1'b0;
             invalid <= 1'b0;
-        end else if (done_seen || timeout) begin
+        end else begin
             code    <= count;
-            valid   <= done_seen & ~count[7];
-            invalid <= timeout | count[7];
+            valid   <= done_flag & ~count[7];
+            invalid <= ~done_flag | count[7];
         end
     end
 

@@ -56,3 +56,13 @@ def test_reset_run(tmp_path, monkeypatch, capsys):
     assert logic.main(["reset"]) == 0
     assert capsys.readouterr().out.splitlines() == ["unknown_outputs = 0"]
     assert (tmp_path / "reset_tb.log").is_file()
+
+
+def test_bench_run_on_the_committed_fit(tmp_path, monkeypatch, capsys):
+    assert shutil.which("iverilog"), "iverilog is not on PATH"
+    assert logic.FIT.startswith("tests/cases/")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert logic.main(["bench"]) == 0
+    assert capsys.readouterr().out.splitlines() == ["failures = 0"]
+    log = (tmp_path / "logic_tb.log").read_text()
+    assert "slot 128 rounds of 1.27 ns: code 128, valid 0, invalid 1" in log
