@@ -8,7 +8,7 @@ vrail rail_src 0 pwl(0 0 10n 0.85 627.5n 0.85 628.5n 0.944 1127.5n 0.944 1128.5n
 rrail rail_src vrail 10
 
 * six slots from 137.5 ns; enable falls inside the sixth
-venable enable_src 0 pwl(0 0 40n 0 40.1n {vdd} 2700n {vdd} 2700.1n 0)
+venable enable_src 0 pwl(0 0 30n 0 30.1n {vdd} 2700n {vdd} 2700.1n 0)
 renable enable_src enable 50
 
 .tran 5p 3160n 0 20p

@@ -23,7 +23,7 @@ vdd_logic vdd_logic 0 pwl(0 0 10n {vdd})
 * the drooping rail steps 100 mV down 20 ns after start
 vrail_steady rail_steady_src 0 pwl(0 0 10n 1.32)
 rrail_steady rail_steady_src rail_steady 10
-vrail_droop rail_droop_src 0 pwl(0 0 10n 1.32 100n 1.32 101n 1.22)
+vrail_droop rail_droop_src 0 pwl(0 0 10n 1.32 135n 1.32 136n 1.22)
 rrail_droop rail_droop_src rail_droop 10
 
 * each core has its own reference through 1 kOhm
@@ -33,9 +33,9 @@ vlow_droop vlow_droop_src 0 pwl(0 0 10n 0.70)
 rlow_droop vlow_droop_src vlow_droop 1k
 
 * one slot's sample and start from the bench, through the logic's buffers,
-* one buffer pair a core: four clocks of sampling, one open before start
-vsample sample_src 0 pwl(0 0 15n 0 15.05n {vdd} 55n {vdd} 55.05n 0)
-vstart start_src 0 pwl(0 0 80n 0 80.05n {vdd})
+* one buffer pair a core: one clock of sampling, one open before start
+vsample sample_src 0 pwl(0 0 15n 0 15.05n {vdd} 65n {vdd} 65.05n 0)
+vstart start_src 0 pwl(0 0 115n 0 115.05n {vdd})
 rsample sample_src sample_in 100
 rstart start_src start_in 100
 xbuffer1 sample_in sample_steady_b vdd_logic 0 inv

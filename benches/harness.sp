@@ -18,8 +18,10 @@ vdd_logic vdd_logic 0 pwl(0 0 10n {vdd})
 vlow vlow_src 0 pwl(0 0 10n 0.70)
 rlow vlow_src vlow_int 1k
 
-* bench clock, 40 MHz, and reset
-vclock clock_src 0 pulse(0 {vdd} 12.5n 100p 100p 12.4n 25n)
+* bench clock, 20 MHz, and reset
+* the first edge comes after reset and enable rise, so that the synchronisers
+* fill on edges 1 and 2 and the first slot begins on edge 3 at 137.5 ns
+vclock clock_src 0 pulse(0 {vdd} 37.5n 100p 100p 24.9n 50n)
 rclock clock_src clock 50
 vreset reset_src 0 pwl(0 0 30n 0 30.1n {vdd})
 rreset reset_src reset_n 50

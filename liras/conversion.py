@@ -4,9 +4,14 @@ import numpy as np
 
 from .measure import MeasureError, code_from_bits, edges, energy, rounds_above
 
-BENCH_CLOCK_NS = 25.0
-SLOT_CLOCKS = 20
+BENCH_CLOCK_NS = 50.0
+SLOT_CLOCKS = 10
 CODE_BITS = 8
+
+# The code register takes the count on the bench clock edge after start
+# falls, so the code is read a little after that edge.
+CAPTURE_CLOCKS = 1
+READ_AFTER_CAPTURE_NS = 5.0
 
 
 @dataclass
@@ -115,10 +120,10 @@ def find_conversions(wave, core="xcore", with_logic=True):
         )
 
         if with_logic:
-            capture = start_falls[(start_falls > done) & (start_falls < end)]
-            if len(capture) == 0:
+            stops = start_falls[(start_falls > done) & (start_falls < end)]
+            if len(stops) == 0:
                 raise MeasureError(f"start never fell after the done at {done * 1e9:.1f} ns")
-            moment = capture[0] + 5e-9
+            moment = stops[0] + (CAPTURE_CLOCKS * BENCH_CLOCK_NS + READ_AFTER_CAPTURE_NS) * 1e-9
             if moment > time[-1]:
                 raise MeasureError("the run ends before the code is captured")
             levels = [np.interp(moment, time, wave[f"code{bit}"]) for bit in range(CODE_BITS)]

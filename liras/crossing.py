@@ -50,14 +50,14 @@ rlow vlow_src vlow_int 1k
 
 * the rail is sampled at vin and then stands at the bottom of its range, so
 * that the launch and the round time are those of a conversion at that rail.
-* It moves only after the 25 ns that the controller gives the switch to open.
-vrail rail_src 0 pwl(0 0 1n {vin} 59n {vin} 59.5n {rail})
+* It moves only after the 50 ns that the controller gives the switch to open.
+vrail rail_src 0 pwl(0 0 1n {vin} 84n {vin} 84.5n {rail})
 rrail rail_src vrail 10
 
 * short sampling phase, then start one bench clock later, from the bench
 * through the logic's buffers
 vsample sample_src 0 pwl(0 0 1.5n 0 1.55n {{vdd}} 35n {{vdd}} 35.05n 0)
-vstart start_src 0 pwl(0 0 60n 0 60.05n {{vdd}})
+vstart start_src 0 pwl(0 0 85n 0 85.05n {{vdd}})
 rsample sample_src sample_in 100
 rstart start_src start_in 100
 xbuf1 sample_in sample_b vdd_logic 0 inv

@@ -15,14 +15,16 @@ def square(time, rises, width, level=VDD):
     return signal
 
 
-def ideal_run(vhighs, k=0.0072, vlow=0.70, round_ns=2.0, supply_ma=1.0, drop_code=0):
-    """An ideal converter, one 500 ns slot for each rail level, on a 5 ps grid.
+def ideal_run(vhighs, k=0.0072, vlow=0.70, round_ns=2.0, supply_ma=1.0, drop_code=0, capture_edge=9):
+    """An ideal converter, one slot of ten 50 ns clocks for each rail level, on a 5 ps grid.
 
-    vsense falls by a factor (1 - k) 0.3 ns after each launch that it wins. The
-    logic's code is the won count plus drop_code, so that a bench can be given
-    a counter that is off.
+    sample is high for the first clock, start from edge 2 to edge 8, and the
+    code register takes the count on capture_edge. vsense falls by a factor (1 - k)
+    0.3 ns after each launch that it wins. The logic's code is the won count
+    plus drop_code, so that a bench can be given a counter that is off.
     """
-    slot = 500e-9
+    clock = 50e-9
+    slot = 10 * clock
     time = np.arange(0, slot * len(vhighs) + 50e-9, STEP)
     vectors = {name: np.zeros_like(time) for name in
                ["sample", "start", "done", "won", "xcore.xfront.clk", "valid", "invalid"]}
@@ -32,8 +34,9 @@ def ideal_run(vhighs, k=0.0072, vlow=0.70, round_ns=2.0, supply_ma=1.0, drop_cod
     expected = []
     for index, vhigh in enumerate(vhighs):
         begin = 10e-9 + index * slot
-        vectors["sample"] += square(time, [begin], 100e-9)
-        start = begin + 125e-9
+        vectors["sample"] += square(time, [begin], clock)
+        start = begin + 2 * clock
+        stop = begin + 8 * clock
         level = vhigh
         launch = start + 1e-9
         rounds = 0
@@ -49,9 +52,11 @@ def ideal_run(vhighs, k=0.0072, vlow=0.70, round_ns=2.0, supply_ma=1.0, drop_cod
             vectors["xcore.vsense"][time >= launch + 0.3e-9] = level
             rounds += 1
             launch += round_ns * 1e-9
-        capture = done + 75e-9
-        vectors["start"] += square(time, [start], capture - start)
-        vectors["done"] += square(time, [done], capture - done)
+        if done >= stop:
+            raise ValueError(f"the conversion at {vhigh} V does not end within the window")
+        capture = begin + capture_edge * clock
+        vectors["start"] += square(time, [start], stop - start)
+        vectors["done"] += square(time, [done], stop - done)
         code = rounds + drop_code
         after = time >= capture
         for bit in range(8):

@@ -43,6 +43,27 @@ def test_conv_figures(capsys):
     assert printed["energy_pj"] == pytest.approx(600, rel=1e-3)
 
 
+def test_code_is_read_after_the_capture_edge():
+    wave, expected = ideal_run([1.0, 1.15, 1.0])
+    found = find_conversions(wave)
+    assert [result.code for result in found] == [item["code"] for item in expected]
+    assert all(result.valid and not result.invalid for result in found)
+
+
+def test_a_capture_one_clock_late_reads_the_previous_code():
+    wave, expected = ideal_run([1.0, 1.15, 1.0], capture_edge=10)
+    found = find_conversions(wave)
+    assert [result.code for result in found] == [0, expected[0]["code"], expected[1]["code"]]
+
+
+def test_a_run_that_ends_before_the_capture_fails():
+    wave, expected = ideal_run([1.15])
+    stop = expected[0]["start"] + 300e-9 + 50e-9
+    vectors = {name: values[wave.time < stop] for name, values in wave.vectors.items()}
+    with pytest.raises(MeasureError, match="ends before the code is captured"):
+        find_conversions(Waveform(vectors))
+
+
 def test_conv_catches_a_counter_off_by_one(capsys):
     wave, _ = ideal_run([1.15], drop_code=-1)
     post.conv(wave)
@@ -55,7 +76,7 @@ def test_conv_samples_at_the_rising_launch():
     wave, expected = ideal_run([1.0])
     vectors = dict(wave.vectors)
     vectors["xcore.xfront.clk"] = wave.vectors["xcore.xfront.clk"].max() - wave.vectors["xcore.xfront.clk"]
-    vectors["xcore.xfront.clk"][: int(130e-9 / 5e-12)] = 0
+    vectors["xcore.xfront.clk"][: int(105e-9 / 5e-12)] = 0
     (swapped,) = find_conversions(Waveform(vectors))
     assert swapped.rounds != expected[0]["rounds"]
 
