@@ -23,11 +23,12 @@ export PLACE_DENSITY = 0.70
 export MAKE_TRACKS = flow/make_tracks.tcl
 export FASTROUTE_TCL = flow/fastroute.tcl
 
-# Liberty's fanout limit of 8 binds the tree too. Only clk, the controller's gated clock and
-# the code register's clock get a tree. won and the two counter gates' outputs get none: a
+# Liberty's fanout limit of 8 binds the tree too. Only the controller's gated clock and the
+# code register's clock get a tree. clk reaches eight pins, for which a tree with its
+# balancing buffers cost about 6 uW. won and the two counter gates' outputs get none: a
 # tree there costs power at every round and skews each gate's latch against its AND gate.
 export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -sink_clustering_size 8 \
-  -distance_between_buffers 100 -clk_nets {clk ctrl.gated_clk ctrl.capture_clk}
+  -distance_between_buffers 100 -clk_nets {ctrl.gated_clk ctrl.capture_clk}
 
 # Port budgets follow the built tree, so timing is repaired after the SDC is read again.
 export SKIP_CTS_REPAIR_TIMING = 1
