@@ -2,7 +2,7 @@
 
 // Conversions of the real-number model from +rail_first to +rail_last in
 // steps of +rail_step (volts), timed as the transistor conversion bench
-// times its one conversion: sample from 1.5 to 35 ns, start at 60 ns.
+// times its one conversion: sample from 1.5 to 35 ns, start at 85 ns.
 module model_tb;
 
     real  vrail;
@@ -54,11 +54,11 @@ module model_tb;
             #1.5  sample = 1'b1;
             #33.5 sample = 1'b0;
             vhigh = core.vsense;
-            #25   start = 1'b1;
+            #50   start = 1'b1;
             started_at = $realtime;
             counting = 1'b1;
 
-            // a conversion without done within twelve bench clocks times out
+            // a conversion without done within the 300 ns of start times out
             fork : wait_done
                 wait (done);
                 #300 ;

@@ -53,7 +53,7 @@ other benches.
 
 The fit is written to model_fit.txt in the run folder. The model then converts once at a 1.2 V
 rail in Icarus (benches/model_tb.sv), one transistor conversion at 1.2 V runs on the same netlist
-(the crossing bench's deck, sampled from 1.5 to 35 ns with start at 60 ns, as the model
+(the crossing bench's deck, sampled from 1.5 to 35 ns with start at 85 ns, as the model
 testbench does), and the bench prints model.code_diff, the model's code minus the transistor
 code, with the fitted parameters. ``make model`` runs the bench at each corner and records the fits
 in runs/model_fit_CORNER.txt.
