@@ -7,8 +7,11 @@ and the specification. The plan was revised after the first cut and reviewed
 again (cases 12 to 15). The front end and ring as built then departed from
 the revised plan in the request mask, the won latch and the clk condition
 (doc/front_end.rst), and that change was reviewed by itself (cases 16 and
-17). The tables keep each case with the test or run that covers it. Where
-that test has not been built or run yet, they say so.
+17). A third review of the design as it had landed (cases 18 to 26) led to
+the energy plan (doc/energy.rst), which was reviewed by itself (cases 27 to
+36), and so was the launch predriver that it brought (cases 37 and 38). The
+tables keep each case with the test or run that covers it. Where that test
+has not been built or run yet, they say so.
 
 Plan review
 -----------
@@ -259,3 +262,209 @@ and 511 ps low at fast.
      - The reference-first runs last 10 ns, and the row ring_ties holds
        ring.ring_failures at 0 at every corner.
      - Row ring_ties of signoff/liras.toml.
+
+Third review
+------------
+
+The design as it had landed was read again, with a clean-clone CI run, a
+fresh clone's first command, a power run with a probe in each block's
+supply and transistor runs at the limits.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 18
+     - The IP with its own logic misses the power row: 58.2 uW of
+       transistors and 113.9 uW of routed logic at typical.
+     - critical
+     - Logic and transistors planned again for energy (doc/energy.rst,
+       reviewed as cases 27 to 38).
+     - Row power_with_logic (power bench). Still unmet after three recorded
+       attempts, 99.7 uW, and listed (doc/failures/whole-ip-power.rst).
+   * - 19
+     - The logic's power reached the power row through a committed record
+       with activities set by hand.
+     - major
+     - The power bench routes the logic, simulates the routed netlist on its
+       own transistor run's edges and reads that VCD into OpenSTA.
+     - Row power_with_logic; tests/test_power.py for the stimulus, the output
+       comparison and the report readers.
+   * - 20
+     - ``make conv`` on a fresh clone fails with nothing but "Error 1".
+     - major
+     - Every simulating target builds the layout and the co-simulation, and
+       ``make conv`` prints the end of its log on failure.
+     - A fresh clone's ``make conv VIN=1.15 CORNER=typ``, run before the last
+       CI run.
+   * - 21
+     - A code taken while vdd ramps at 0.77 V is wrong but flagged valid.
+     - minor
+     - The datasheet states that rst_n must be held low until vdd is within
+       its range.
+     - The datasheet's pin table and its section on reset and supply.
+   * - 22
+     - With vdd at 0 the rail supplies about 25 uA into the core.
+     - minor
+     - The path was the ln driver, whose gate floated with the rail-domain
+       shifter. The predriver now takes clk_b, which holds the driver off.
+     - benches/powerup.sp (bench powerup, printed, no row): 1.6 nA at vdd 0
+       at typical on the schematic. While vdd passes about 0.55 to 0.6 V the
+       driver conducts, which the datasheet states with its peak.
+   * - 23
+     - The MUTEX bench corrects the request skew once and reports the smaller
+       of two orders.
+     - major
+     - Each order is corrected until it is within 0.1 ps of 1 ps.
+     - Row mutex_request_skew (mutex bench) at every corner.
+   * - 24
+     - No row ties the code to the rail it reads.
+     - major
+     - vsense at the first launch minus vrail as sample falls.
+     - Row sampled_rail (codes bench, worst of six conversions) at every
+       corner; tests/test_post.py.
+   * - 25
+     - A failed charge integral in the kstep bench reads 0 fC and meets its
+       row.
+     - major
+     - The figure is printed only when the integral measured a draw.
+     - Row reference_charge, which a failed integral leaves unmeasured.
+   * - 26
+     - The MUTEX latch nodes cross the axis on different metals.
+     - minor
+     - Both rise on Metal4 and cross on a Metal5 bridge.
+     - Row tie_offset of signoff/front.toml.
+
+Review of the energy plan
+-------------------------
+
+One reviewer, given only the specification and the energy plan, recomputed
+its budgets from the kit's Liberty and ran small Yosys, OpenSTA and Icarus
+cases of its own. Each finding was checked against the plan, and the plan
+was changed as the fix column says.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 27
+     - The counter's gates were costed as a latch transparent while won is
+       high. Such a gate passes an extra edge at the shortest round (1.27 ns,
+       won high 0.68 ns), and 234 of 236 counts came out wrong.
+     - critical
+     - Each counter gate's latch is transparent while its input clock is low
+       and holds the enable through the high phase, as the RTL already had.
+     - The logic bench's carry cases at the shortest round (counts of 3, 4,
+       15, 16, 63, 64, 127 and 128); fault counter_gate_open, a gate
+       transparent while won is high, fails it.
+   * - 28
+     - Taking the predriver's fight out of the launch was taken to lower Cp,
+       and so k, by a third, which would lengthen the slow conversion to
+       360 ns.
+     - critical as stated
+     - None in the circuit: the launch is supplied from vrail, not from
+       Csense, so its charge is not in Cp. The plan now says so. The
+       review's other point stands: the fix must not delay ln's fall, which
+       is on the round's path.
+     - Rows k_typical, k_top, tconv and round_time on the extracted front at
+       every corner.
+   * - 29
+     - The plan said the step rows forbid fewer rounds. The binding step row
+       allows k up to about 0.0117.
+     - major
+     - The plan names the project's rows k_typical and k_top, which are kept,
+       as the limit on k, and gives about 33 pJ a slot at k = 0.010.
+     - doc/failures/whole-ip-power.rst.
+   * - 30
+     - The round count of the plan (70) and of an earlier probe run (79)
+       disagreed.
+     - minor
+     - One count, from the power bench.
+     - The power bench prints rounds_per_slot (69 on 43fea16).
+   * - 31
+     - A code register whose gated clock is parked low lets every master
+       latch follow the count, about 1.4 pJ a slot.
+     - minor
+     - The code register's gate parks its clock high.
+     - The power bench, split by instance in doc/logic.rst: 0.9 pJ for the
+       code register, its latch, OR and clock tree.
+   * - 32
+     - The prescaler's logic and Q nets were left out of its estimate.
+     - minor
+     - The estimate carries them (12.7 pJ).
+     - The power bench, split by instance (doc/logic.rst).
+   * - 33
+     - OpenSTA takes a clock pin's activity from the clock's period, so won
+       constrained at the shortest round would cost the counter about 5.6
+       times too much.
+     - major
+     - The power session defines a virtual clock only, and every pin must
+       take its activity from the VCD.
+     - flow/report.tcl fails the session when a pin is left without VCD
+       activity.
+   * - 34
+     - Nets driven by the input ports are not costed, won's 16 fF among them.
+     - minor
+     - The power bench adds C V\ :sup:`2` for each rise of each input port
+       in the window, with the net's routed capacitance.
+     - logic_port_nets_uw of the power bench; tests/test_power.py.
+   * - 35
+     - OpenSTA takes the VCD's span from its first to its last time stamp.
+     - minor
+     - Already handled: the testbench dumps from the window's start and marks
+       its end with a change.
+     - benches/power_tb.sv.
+   * - 36
+     - The Liberty copy conditions only the clock pins' unconditional power
+       groups.
+     - minor
+     - Already handled: the copy conditions every input pin's unconditional
+       group (complete_defaults in flow/report.tcl). The plan's text now says
+       so.
+     - The power bench's logic_stock_liberty_uw beside logic_uw.
+
+Review of the launch predriver
+------------------------------
+
+The energy plan's launch change makes the predriver's pull-up the one PMOS
+on the rail whose gate is driven from the core domain. One reviewer, given
+the specification, the plan and the changed subcircuit, ran its own ngspice
+cases at the corners, their crossings and power-up. It found the leakage with
+the rail 0.24 V above vdd (1.56 uA at ff and 110 C, drive at 0.44 mV), the
+rail below vdd, a drooping rail, power-up and the clk_b inverter's load
+sound, and both ln edges faster than before at every corner it ran.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 37
+     - The launch's comment said ln rises as fast at the lowest rail as at
+       the highest. At ss, 0 C it rises in 82 ps at a 0.85 V rail and 50 ps
+       at 1.32 V, and the stage-1 charge per volt spans 7.6 % over the rail.
+     - minor
+     - The comment says ln rises fast at the lowest rail and that k follows
+       the rail little.
+     - Rows k_flat (kstep bench) and code_relation (codes bench) at every
+       corner.
+   * - 38
+     - The launch's comment gave a launch of 0.41 ns at a 0.85 V rail, slow,
+       which no run gave (about 0.6 to 0.7 ns).
+     - minor
+     - The comment gives the measured gain of about 0.2 ns.
+     - The review's own runs; the trace bench records one slow round.

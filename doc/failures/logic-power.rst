@@ -47,3 +47,11 @@ plan's 20 pJ, which the row slot_energy (29.1 pJ) does not reach either
 (power-slot-energy.rst). Gating the code register to its capture edge would
 save about 12 uW, which leaves the row just as far from its limit, so it has
 not been made.
+
+Fix: the logic was planned again for energy (doc/energy.rst). It now runs
+on a 20 MHz bench clock with a fixed ten-clock slot, done clocks a flag in
+place of a synchroniser, the code register's clock is parked high between
+captures, and the counter's upper bits sit behind two nested gates. The
+power bench reads the logic's activity from a gate-level simulation of the
+routed netlist instead of the slot, and gives 49.9 uW (power bench on
+43fea16). The whole IP still misses the power row (whole-ip-power.rst).

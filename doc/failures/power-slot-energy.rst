@@ -27,6 +27,9 @@ gave:
    * - predriver pull-up 0.8 um, Csense 1.24 pF
      - 58.2 uW
      - 29.1 pJ
+   * - predriver on clk_b without the rail-domain shifter (43fea16)
+     - 49.8 uW
+     - 24.9 pJ
 
 Cause: about 24 uW comes from the rail. The launch drives ln, about 40 fF
 with its wire, through a 12 um pull-up whose gate is pulled down straight from
@@ -42,5 +45,8 @@ clk gate stacks at 1.5 um saved 10 fJ and the 0.8 um predriver pull-up 10 fJ.
 The MUTEX at the first cut's sizes saved 30 fJ but its grant with the drawn
 wiring then took 609 ps at slow, beyond the 600 ps row, so it stays as sized.
 
-The power row is met with 1.8 uW to spare. The 20 pJ budget stays unmet and
-listed as slot_energy.
+The predriver's pull-up took its gate from a rail-domain shifter and fought
+the pull-down from clk_b until the shifter flipped, about 42 fC a round. Both
+now take clk_b (doc/front_end.rst). The specification's power row, which
+counts the transistors, is met with 10 uW to spare. The 20 pJ budget stays
+unmet and listed as slot_energy.
