@@ -81,11 +81,14 @@ The predriver therefore takes clk_b on both devices, and the rail-domain
 shifter goes. This is the one PMOS on the rail whose gate is driven from the
 core domain. With the rail 0.24 V above vdd it stands 0.24 V short of its
 source while clk is low, leaks about 1.8 uA at ff and 110 C (35 nA with the
-shifter), and the 3 um pull-down holds drive within a millivolt of ground.
+shifter), and the pull-down holds drive within a few millivolts of ground.
 At typical the rail and vdd are equal and it is off. A pull-up of 1.6 um
-launches ln faster than the shifter did at every corner. Scratch runs of the
-launch, the chains, the shifters and the masks (schematic, vsense 1.0 V,
-eight rounds at 3 ns) gave:
+launches ln faster than the shifter did at every corner. The pull-down sets
+ln's rise, and a rise faster than the shifter's fight allowed traps more
+stage-1 channel charge at high rails, so k rises with the rail. At 3 um the
+codes bench at slow missed code_relation (doc/failures/launch-predriver-k.rst),
+and the pull-down is 0.8 um. Scratch runs of the launch, the chains, the
+shifters and the masks (schematic, vsense 1.0 V, eight rounds at 3 ns) gave:
 
 .. list-table::
    :header-rows: 1
@@ -95,32 +98,39 @@ eight rounds at 3 ns) gave:
      - Without
      - clk to ln falling, shifter
      - Without
+     - Rise of Cp from a 0.85 to a 1.32 V rail, shifter
+     - Without
    * - typ, 1.2 V
      - 140 fC
-     - 100 fC
+     - 98 fC
      - 267 ps
-     - 229 ps
+     - 180 ps
+     - 5.5 %
+     - 5.5 %
    * - slow, 0.85 V
      - 97 fC
-     - 72 fC
+     - 70 fC
      - 814 ps
-     - 614 ps
+     - 510 ps
+     - 5.3 %
+     - 5.4 %
    * - slow, 1.2 V
      - 151 fC
-     - 95 fC
+     - 93 fC
      - 332 ps
-     - 308 ps
+     - 236 ps
+     -
+     -
    * - fast, 1.32 V
      - 171 fC
-     - 121 fC
+     - 120 fC
      - 202 ps
-     - 173 ps
+     - 134 ps
+     - 4.0 %
+     - 4.2 %
 
-The switched charge from vsense rises with the rail by 5.8 % at typical
-against 5.5 % with the shifter, and by 5.9 % against 5.3 % at slow. The
-kstep bench (schematic) gives a span of k over the chain supply of 3.9, 9.4
-and 3.0 % at typ, slow and fast, and the trace bench a slow round of 1.99 ns
-against 2.04 ns. With vdd at 0 the pull-up is on and holds drive at the rail,
+ln rises 30 ps later at slow (279 against 249 ps from clk at a 0.85 V
+rail). With vdd at 0 the pull-up is on and holds drive at the rail,
 so ln stays low and the 12 um driver carries no current, where the floating
 shifter let the rail draw 26 uA (powerup bench, schematic: 1.6 nA).
 

@@ -19,10 +19,12 @@ Blocks
        clk rises. Both predriver devices take clk_b, as in an inverter, so
        ln follows clk through three gates in either direction. With the
        rail 0.24 V above vdd, the pull-up stands 0.24 V short of off while
-       clk is low and leaks about 1.8 uA at ff and 110 C, which the 3 um
-       pull-down holds within a millivolt of ground. A pull-up gated from a
-       rail-domain shifter stayed on until the shifter flipped and fought
-       the pull-down for about 42 fC a round.
+       clk is low and leaks about 1.8 uA at ff and 110 C, which the
+       pull-down holds within a few millivolts of ground. A pull-up gated
+       from a rail-domain shifter stayed on until the shifter flipped and
+       fought the pull-down for about 42 fC a round. The pull-down is 0.8 um
+       because it sets ln's rise, and a faster rise traps more stage-1
+       channel charge at high rails, so k rises with the rail.
    * - chain_pair
      - One stage a chain. The stage-1 PMOS (1.6/0.8 um, two fingers) is
        supplied from vsense or vlow_int and carries the arbitrated rising
