@@ -9,7 +9,7 @@ CORNERS := typ slow fast
 
 include rtl/cosim.mk
 
-.PHONY: all conv corners mc mc-samples delay ring trace crossings smoke test pytest signoff layout pex post model sweep logic datasheet clean
+.PHONY: all conv corners mc mc-samples delay ring trace crossings smoke test pytest signoff layout pex post model sweep powerup logic datasheet clean
 
 all: cosim layout
 
@@ -138,6 +138,20 @@ model: layout
 sweep:
 	mkdir -p build runs
 	$(PYTHON) -m liras.sweep $(CORNERS)
+
+# the rail's current with vdd at 0 and its peak while vdd ramps, at each
+# corner; the sign-off run holds no row of this bench and does not run it
+powerup: layout
+	mkdir -p build runs
+	echo "corner,rail_idle_ua,rail_peak_ua,vdd_at_peak_v" > build/powerup.csv
+	for corner in $(CORNERS); do \
+		$(SIGNOFF) sim $(CONFIG) powerup --corner $$corner --out build/powerup/$$corner > build/powerup_$$corner.log 2>&1 \
+			|| { tail -n 20 build/powerup_$$corner.log; exit 1; }; \
+		awk -v c=$$corner '/^rail_idle_ua / {i=$$3} /^rail_peak_ua / {p=$$3} /^vdd_at_peak_v / {v=$$3} \
+			END {print c "," i "," p "," v}' build/powerup/$$corner/spec/powerup/$$corner/run.log >> build/powerup.csv; \
+	done
+	mv build/powerup.csv runs/powerup.csv
+	cat runs/powerup.csv
 
 # from the last sign-off run of signoff/liras.toml and the records in runs/
 datasheet:
