@@ -153,9 +153,12 @@ powerup: layout
 	mv build/powerup.csv runs/powerup.csv
 	cat runs/powerup.csv
 
-# from the last sign-off run of signoff/liras.toml and the records in runs/
+# from the last sign-off run of signoff/liras.toml and the records in runs/;
+# COMMIT names the tree that the run was made on
+VALUES ?= build/signoff/liras/spec/values.csv
+COMMIT ?= $(shell git rev-parse --short HEAD)
 datasheet:
-	$(PYTHON) -m liras.datasheet
+	$(PYTHON) -m liras.datasheet --values $(VALUES) --commit $(COMMIT)
 
 # the logic's bench around the model, its reset test and its flow; the
 # flow's figures are recorded for the power bench's logic share
