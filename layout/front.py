@@ -404,7 +404,10 @@ def launch_tier(cell):
         dict(n=dict(g="clk_b", a="vss", b="drive", rail="vss", **drive_n))], mirror=True)
     _, p_end = place(tier, width(ln_p) / 2 + column_gap + 0.5, [
         dict(p=dict(g="clk_b", a="vrail", b="drive", rail="vrail", **drive_p))], mirror=True)
-    reach = max(n_end, p_end) + 0.3
+    # The stage-1 columns stay 6.1 um out, where the shifter left them. Pulled in
+    # to 4.6 um they sat under the clk tier's unmirrored wiring, the tie offset
+    # doubled and the crossing's sigma rose from about 4.9 to 5.9 mV.
+    reach = max(n_end, p_end, 5.81) + 0.3
     tier.row("p").supply("vrail", -reach, reach)
 
     # stage-1 pmos in its own well with a dummy at each end, reset nmos across
