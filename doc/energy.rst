@@ -87,7 +87,7 @@ launches ln faster than the shifter did at every corner. The pull-down sets
 ln's rise, and a rise faster than the shifter's fight allowed traps more
 stage-1 channel charge at high rails, so k rises with the rail. At 3 um the
 codes bench at slow missed code_relation (doc/failures/launch-predriver-k.rst),
-and the pull-down is 0.8 um. Scratch runs of the launch, the chains, the
+and the pull-down is 0.6 um. Scratch runs of the launch, the chains, the
 shifters and the masks (schematic, vsense 1.0 V, eight rounds at 3 ns) gave:
 
 .. list-table::
@@ -104,32 +104,32 @@ shifters and the masks (schematic, vsense 1.0 V, eight rounds at 3 ns) gave:
      - 140 fC
      - 98 fC
      - 267 ps
-     - 180 ps
+     - 176 ps
      - 5.5 %
-     - 5.5 %
+     - 5.3 %
    * - slow, 0.85 V
      - 97 fC
      - 70 fC
      - 814 ps
-     - 510 ps
+     - 500 ps
      - 5.3 %
-     - 5.4 %
+     - 5.3 %
    * - slow, 1.2 V
      - 151 fC
      - 93 fC
      - 332 ps
-     - 236 ps
+     - 230 ps
      -
      -
    * - fast, 1.32 V
      - 171 fC
-     - 120 fC
+     - 122 fC
      - 202 ps
-     - 134 ps
+     - 131 ps
      - 4.0 %
-     - 4.2 %
+     - 4.1 %
 
-ln rises 30 ps later at slow (279 against 249 ps from clk at a 0.85 V
+ln rises 70 ps later at slow (318 against 249 ps from clk at a 0.85 V
 rail). With vdd at 0 the pull-up is on and holds drive at the rail,
 so ln stays low and the 12 um driver carries no current, where the floating
 shifter let the rail draw 26 uA (powerup bench, schematic: 1.6 nA).

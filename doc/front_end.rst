@@ -22,7 +22,7 @@ Blocks
        clk is low and leaks about 1.8 uA at ff and 110 C, which the
        pull-down holds within a few millivolts of ground. A pull-up gated
        from a rail-domain shifter stayed on until the shifter flipped and
-       fought the pull-down for about 42 fC a round. The pull-down is 0.8 um
+       fought the pull-down for about 42 fC a round. The pull-down is 0.6 um
        because it sets ln's rise, and a faster rise traps more stage-1
        channel charge at high rails, so k rises with the rail.
    * - chain_pair

@@ -384,7 +384,7 @@ def draw_front(layout):
 
 
 def launch_tier(cell):
-    drive_n = dict(w=0.8, l=0.13, ng=1)
+    drive_n = dict(w=0.6, l=0.13, ng=1)
     drive_p = dict(w=1.6, l=0.13, ng=1)
     ln_n = dict(w=3.0, l=0.13, ng=2)
     ln_p = dict(w=12.0, l=0.13, ng=8)

@@ -30,7 +30,9 @@ from vsense a round grew with the rail. In scratch runs at slow (schematic,
 vsense 1.0 V) it rose by 5.9 % from a 0.85 to a 1.32 V rail against 5.3 %
 before.
 
-Fix: the pull-down is 0.8 um, which brings ln's rise back near its old speed
-and the rise of the charge over the rail to 5.4 % at slow and 5.5 % at
-typical (5.3 and 5.5 % before), while ln still falls 80 to 300 ps sooner
-than with the shifter.
+Fix: the pull-down is 0.6 um, which brings ln's rise back near its old speed
+and the rise of the charge over the rail to 5.3 % at slow and typical (5.3
+and 5.5 % before), while ln still falls 70 to 300 ps sooner than with the
+shifter. A 0.8 um pull-down gave 5.4 %, and the sign-off run on 0ce08f5 missed
+code_relation at slow with 1.151 codes. With 0.6 um the codes bench gave 0.818
+codes at slow, 0.295 at typical and 0.561 at fast.
