@@ -95,10 +95,21 @@ smoke: cosim
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# The drawn front's own sign-off is light (DRC on one thread, LVS and the tie row),
+# so it runs beside the long one on two jobs and its log follows it.
 signoff: cosim layout
-	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
-		$(SIGNOFF) run $$config || exit 1; \
-	done
+	mkdir -p build
+	status=0; pids=""; \
+	for config in $(filter-out %.limits.toml $(CONFIG),$(wildcard signoff/*.toml)); do \
+		name=$$(basename $$config .toml); \
+		$(SIGNOFF) run $$config -j 2 > build/signoff_$$name.log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	$(SIGNOFF) run $(CONFIG) || status=1; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(filter-out %.limits.toml $(CONFIG),$(wildcard signoff/*.toml)); do \
+		cat build/signoff_$$(basename $$config .toml).log; \
+	done; \
+	exit $$status
 
 test: pytest smoke signoff
 

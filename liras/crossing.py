@@ -3,6 +3,7 @@ import re
 import subprocess
 import sys
 from pathlib import Path
+from typing import NamedTuple
 
 import numpy as np
 
@@ -283,17 +284,33 @@ def figures(rail, result, runs):
     }
 
 
+class Run(NamedTuple):
+    directory: Path
+    header: str
+    netlist: str
+    vdd: float
+    corner: str
+    pdk: Path
+
+
+def command_run():
+    """What signoff gives a command bench, with the run folder's .spiceinit written."""
+    try:
+        run = Run(Path(os.environ["SIGNOFF_DIR"]), os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+                  float(os.environ["SIGNOFF_VDD"]), os.environ["SIGNOFF_CORNER"],
+                  Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2")
+    except KeyError as error:
+        raise MeasureError(f"{error.args[0]} is not set") from None
+    (run.directory / ".spiceinit").write_text(SPICEINIT.format(pdk=run.pdk))
+    return run
+
+
 def main():
     try:
-        directory = Path(os.environ["SIGNOFF_DIR"])
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        vdd = float(os.environ["SIGNOFF_VDD"])
-    except KeyError as error:
-        print(f"crossing: {error.args[0]} is not set", file=sys.stderr)
+        directory, header, netlist, vdd, _, _ = command_run()
+    except MeasureError as error:
+        print(f"crossing: {error}", file=sys.stderr)
         return 1
-    pdk = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
-    (directory / ".spiceinit").write_text(SPICEINIT.format(pdk=pdk))
 
     record = directory / "crossing_runs.csv"
     record.write_text("rail_v,code,vsense_edge_v,skew_edge_ps,vsense_deciding_v,skew_deciding_ps\n")

@@ -1,4 +1,3 @@
-import os
 import re
 import shutil
 import subprocess
@@ -352,16 +351,10 @@ def block_runs(directory, header, netlist, vdd):
 
 def main():
     try:
-        directory = Path(os.environ["SIGNOFF_DIR"])
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        vdd = float(os.environ["SIGNOFF_VDD"])
-        corner = os.environ["SIGNOFF_CORNER"]
-    except KeyError as error:
-        print(f"model: {error.args[0]} is not set", file=sys.stderr)
+        directory, header, netlist, vdd, corner, _ = crossing.command_run()
+    except MeasureError as error:
+        print(f"model: {error}", file=sys.stderr)
         return 1
-    pdk = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
-    (directory / ".spiceinit").write_text(crossing.SPICEINIT.format(pdk=pdk))
 
     try:
         parameters, levels = block_runs(directory, header, netlist, vdd)

@@ -271,16 +271,10 @@ def logic_power(directory, wave, swing, begin, stop, corner, pdk):
 
 def main():
     try:
-        directory = Path(os.environ["SIGNOFF_DIR"])
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        vdd = float(os.environ["SIGNOFF_VDD"])
-        corner = os.environ["SIGNOFF_CORNER"]
-    except KeyError as error:
-        print(f"power: {error.args[0]} is not set", file=sys.stderr)
+        directory, header, netlist, vdd, corner, pdk = crossing.command_run()
+    except MeasureError as error:
+        print(f"power: {error}", file=sys.stderr)
         return 1
-    pdk = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
-    (directory / ".spiceinit").write_text(crossing.SPICEINIT.format(pdk=pdk))
 
     try:
         deck = directory / "power.sp"
