@@ -286,7 +286,7 @@ supply and transistor runs at the limits.
      - Logic and transistors planned again for energy (doc/energy.rst,
        reviewed as cases 27 to 38).
      - Row power_with_logic (power bench). Still unmet after three recorded
-       attempts, 99.7 uW, and listed (doc/failures/whole-ip-power.rst).
+       attempts, 104.9 uW on 665ab21, and listed (doc/failures/whole-ip-power.rst).
    * - 19
      - The logic's power reached the power row through a committed record
        with activities set by hand.
@@ -313,9 +313,11 @@ supply and transistor runs at the limits.
      - minor
      - The path was the ln driver, whose gate floated with the rail-domain
        shifter. The predriver now takes clk_b, which holds the driver off.
-     - benches/powerup.sp (bench powerup, printed, no row): 1.6 nA at vdd 0
-       at typical on the schematic. While vdd passes about 0.55 to 0.6 V the
-       driver conducts, which the datasheet states with its peak.
+     - benches/powerup.sp (bench powerup, printed, no row; ``make powerup``
+       records runs/powerup.csv): 0.9 nA at vdd 0 at typical and 117 nA at
+       fast, extracted front. While vdd passes about 0.7 V the driver
+       conducts, with a peak of 193 uA at typical and 373 uA at fast, which
+       the datasheet states.
    * - 23
      - The MUTEX bench corrects the request skew once and reports the smaller
        of two orders.
@@ -390,7 +392,7 @@ was changed as the fix column says.
        disagreed.
      - minor
      - One count, from the power bench.
-     - The power bench prints rounds_per_slot (69 on 43fea16).
+     - The power bench prints rounds_per_slot (72 on 665ab21).
    * - 31
      - A code register whose gated clock is parked low lets every master
        latch follow the count, about 1.4 pJ a slot.

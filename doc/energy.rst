@@ -237,17 +237,25 @@ Sum
    :header-rows: 1
 
    * - Part
-     - Now
+     - Before (76790aa)
      - Plan
+     - Built (665ab21)
    * - transistors
      - 29.1
      - 25.6
+     - 25.2
    * - logic
      - 51.7
      - 23.3
+     - 27.3
    * - whole IP
      - 80.8 (162 uW)
      - 48.9 (98 uW)
+     - 52.4 (104.9 uW)
+
+The built column is the power bench in the sign-off run of 665ab21, at 72
+rounds a slot against 70 before, since k at typical fell from 0.00769 to
+0.00752 (doc/failures/whole-ip-power.rst).
 
 The plan does not reach 30 pJ. Of the 30 pJ, about 7 pJ do not scale with
 rounds (the transistors' 1.3 pJ, the controller, the code register and the

@@ -35,16 +35,27 @@ the typical Liberty over the same three slots.
      - 51.3 uW
      - 109.5 uW
    * - power bench on 43fea16
-     - launch predriver on clk_b, without its fight (attempt 3)
+     - launch predriver on clk_b, without its fight, 3 um pull-down
+       (attempt 3; missed code_relation and k_typical, doc/failures/launch-predriver-k.rst)
      - 49.8 uW
      - 49.9 uW
      - 99.7 uW
+   * - sign-off run on 665ab21
+     - the same with a 0.6 um pull-down and the stage-1 columns in place,
+       every other row met
+     - 50.3 uW
+     - 54.5 uW
+     - 104.9 uW
 
 The earlier figure of 172 uW took the logic's share from the flow with
 activities set by hand from the slot. Read from a simulated activity, the
 same logic gives 103.5 uW.
 
-Cause: a conversion at a 1.2 V rail takes 69 rounds, and k_typical and
+The design as signed off takes 72 rounds a slot against 69 on 43fea16,
+because its k is lower (0.00752 against 0.00787 at typical), and both the
+transistors' and the logic's share grow with the rounds.
+
+Cause: a conversion at a 1.2 V rail takes about 70 rounds, and k_typical and
 k_top hold k, and so the round count, where it is. The row allows 30 pJ a
 slot. The ring and launch take about 330 fJ a round and 1.3 pJ a slot that
 do not scale with rounds, and the counter's two prescaler bits with the
@@ -55,6 +66,7 @@ round, the crossing's matching), and the counter's first bit toggles every
 round by its function.
 
 Status: out of reach after the three attempts above. The row stays in
-signoff/pending with its best figure, 99.7 uW. Fewer rounds would close most
+signoff/pending with its best figure on a design that meets every other row,
+104.9 uW. Fewer rounds would close most
 of the gap (about 33 pJ a slot at k = 0.010 with these energies), but that
 would ease k_typical and k_top, which are kept.
