@@ -16,7 +16,7 @@ changed after some of them in the sizes that the design notes give.
 | corners_BENCH_CORNER.csv | `make corners` | 2b79baf | values.csv of the codes, conv and mutex benches at each corner |
 | mc_crossing.csv, mc_crossing_samples.csv | `make mc` | 10185bb | the crossing row over 300 mismatch samples, and each sample's crossing, sag and offset from vlow_int |
 | post_CORNER.csv | `make post` | 2b79baf | conv at a 1.32 V rail and codes at each corner |
-| model_CORNER.csv, model_fit_CORNER.txt, model_levels_CORNER.csv | `make model` | 12c2efd | the model_agreement row, the fitted parameters of rtl/liras_model.sv, and the charge, round and request skew of each vsense level of the fit's block run (model bench, extracted front) |
-| sweep_CORNER.csv | `make sweep` (`python3 -m liras.sweep`) from model_fit_CORNER.txt | 12c2efd | the model's code from 0.85 to 1.32 V in 1 mV steps, with the step of each code and the residual against the discharge law (model) |
-| flow.csv | `make logic` (flow/run.sh) | e834d5a | slack at the slow and fast corners, routing violations and the logic's power at the simulated activity of the routed controller and counter |
-| powerup.csv | `make powerup` (benches/powerup.sp) | b27085c | the rail's current with vdd at 0 and its peak while vdd ramps from 0 over 1 us, with the sense rail at 1.32 V and start and sample low, and vdd at that peak |
+| model_CORNER.csv, model_fit_CORNER.txt, model_levels_CORNER.csv | `make model` | 665ab21 | the model_agreement row, the fitted parameters of rtl/liras_model.sv, and the charge, round and request skew of each vsense level of the fit's block run (model bench, extracted front) |
+| sweep_CORNER.csv | `make sweep` (`python3 -m liras.sweep`) from model_fit_CORNER.txt | 665ab21 | the model's code from 0.85 to 1.32 V in 1 mV steps, with the step of each code and the residual against the discharge law (model) |
+| flow.csv | `make logic` (flow/run.sh) | 665ab21 | slack at the slow and fast corners and routing violations of the routed controller and counter |
+| powerup.csv | `make powerup` (benches/powerup.sp) | 665ab21 | the rail's current with vdd at 0 and its peak while vdd ramps from 0 over 1 us, with the sense rail at 1.32 V and start and sample low, and vdd at that peak |
