@@ -82,11 +82,12 @@ Plan review
      - major
      - 40 MHz bench clock gated in idle states, 2-bit prescaler with gated
        upper bits, logic share taken from the flow's power report.
-     - The power bench prints the transistor power, the logic's share from
-       the flow's record runs/flow.csv and their sum, which the project's row
-       power_with_logic holds to 60 uW. ``make logic`` gives 113.9 uW for the
-       routed logic at the simulated activity (typical Liberty), so the sum
-       is 172 uW, unmet and listed (doc/failures/logic-power.rst).
+     - The power bench prints the transistor power, the routed logic's share
+       from a gate-level simulation of its own run and their sum, which the
+       project's row power_with_logic holds to 60 uW (cases 18 and 19). The
+       sign-off run of 665ab21 gives 104.9 uW, unmet and listed
+       (doc/failures/whole-ip-power.rst). The 40 MHz clock and 2-bit
+       prescaler gave way to the energy plan's logic (doc/energy.rst).
    * - 7
      - A saturating counter cannot close timing at the shortest round.
      - major

@@ -80,7 +80,7 @@ shifter.
 The predriver therefore takes clk_b on both devices, and the rail-domain
 shifter goes. This is the one PMOS on the rail whose gate is driven from the
 core domain. With the rail 0.24 V above vdd it stands 0.24 V short of its
-source while clk is low, leaks about 1.8 uA at ff and 110 C (35 nA with the
+source while clk is low, leaks about 1.6 uA at ff and 110 C (35 nA with the
 shifter), and the pull-down holds drive within a few millivolts of ground.
 At typical the rail and vdd are equal and it is off. A pull-up of 1.6 um
 launches ln faster than the shifter did at every corner. The pull-down sets
@@ -144,7 +144,7 @@ clock is low and an AND) about 31 fJ a cycle, and a net 1.44 fJ a fF a cycle.
 The plan cuts the bench clock and what each won edge clocks.
 
 Bench clock
-    20 MHz, so a slot is 10 clocks of 50 ns (40 MHz and 20 clocks now).
+    20 MHz, so a slot is 10 clocks of 50 ns (40 MHz and 20 clocks before).
 
 Slot
     Counted from sample rising. The counter is cleared while sample is high

@@ -19,7 +19,7 @@ Blocks
        clk rises. Both predriver devices take clk_b, as in an inverter, so
        ln follows clk through three gates in either direction. With the
        rail 0.24 V above vdd, the pull-up stands 0.24 V short of off while
-       clk is low and leaks about 1.8 uA at ff and 110 C, which the
+       clk is low and leaks about 1.6 uA at ff and 110 C, which the
        pull-down holds within a few millivolts of ground. A pull-up gated
        from a rail-domain shifter stayed on until the shifter flipped and
        fought the pull-down for about 42 fC a round. The pull-down is 0.6 um

@@ -8,8 +8,8 @@ XMN1 clk_b clk vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.087p as=0.087p pd=1.18u 
 
 * predriver
 * both devices take clk_b, so they never conduct together. With the rail 0.24 v above
-* vdd the pull-up stands 0.24 v short of its source and leaks about 1.8 ua at ff and
-* 110 c while clk is low; the pull-down holds drive within a millivolt of ground.
+* vdd the pull-up stands 0.24 v short of its source and leaks about 1.6 ua at ff and
+* 110 c while clk is low; the pull-down holds drive within 3 mv of ground.
 * A pull-up gated from a rail-domain shifter stayed on until the shifter flipped and
 * fought the pull-down for about 42 fc a round.
 XMP4 drive clk_b vrail vrail sg13_lv_pmos w=1.6u l=0.13u ad=0.464p as=0.464p pd=3.78u ps=3.78u $ launches ln about 0.2 ns sooner than the shifter did at a 0.85 v rail, slow

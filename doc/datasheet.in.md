@@ -100,7 +100,7 @@ start low holds the core's done and won latches reset, so done and won are quiet
 
 ## Power-up and reset
 
-rst_n must be held low until vdd is within 1.08 to 1.32 V, and codes are trusted only from the first slot that starts after that. A conversion whose slot started while vdd was below 1.08 V can come out wrong and still be flagged valid. In the transistor run of the third design review (doc/design_review.rst, case 21, commit 956e0ad), rst_n was released 30 ns after power-up while vdd ramped to 1.2 V over 1 us, with the rail at 1.32 V. The second slot, started at a vdd of about 0.77 V, gave code 84 flagged valid against 82 with vdd steady. The review does not record whether the front was schematic or extracted.
+rst_n must be held low until vdd is within 1.08 to 1.32 V, and codes are trusted only from the first slot that starts after that. A conversion whose slot started while vdd was below 1.08 V can come out wrong and still be flagged valid. In a transistor run on commit 86f9b4c, which the third design review reports (doc/design_review.rst, case 21), rst_n was released 30 ns after power-up while vdd ramped to 1.2 V over 1 us, with the rail at 1.32 V. The second slot, started at a vdd of about 0.77 V, gave code 84 flagged valid against 82 with vdd steady. The review does not record whether the front was schematic or extracted.
 
 The powerup bench (benches/powerup.sp, `make powerup` on commit {{powerup_commit}}, runs/powerup.csv, extracted front) holds start and sample low, keeps vdd at 0 for 50 ns and then ramps it to the corner's vdd over 1 us, with the rail at 1.32 V. With vdd at 0 the rail draws nanoamps, because the predriver's pull-up holds the ln driver's gate at the rail. As vdd ramps, clk_b rises with it and the predriver pulls the driver's gate from the rail to ground, so the ln driver conducts briefly and the rail current peaks at the vdd given below.
 
@@ -171,4 +171,4 @@ A rail that rises after the switch has opened pulls vsense up through the switch
 
 A rail at or below vlow gives code 0 and done in the first round, and so does a dead rail (0 V), because with the launch unpowered ln stays low. At the slow corner a rail of about 0.40 V leaves ln too low to launch the reference chain, so the conversion times out and is flagged invalid instead (design review, case 16, schematic). A missing vlow stops the reference chain, so the conversion times out and is flagged invalid. Codes of 128 and above are flagged invalid.
 
-The launch's predriver pull-up is the one PMOS on the rail whose gate is driven from the core domain. With the rail 0.24 V above vdd it stands 0.24 V short of off while clk is low and leaks about 1.8 uA from the rail at ff and 110 C, while the pull-down holds the ln driver's gate within a millivolt of ground (doc/energy.rst, schematic launch, commit 4c3c163).
+The launch's predriver pull-up is the one PMOS on the rail whose gate is driven from the core domain. With the rail 0.24 V above vdd it stands 0.24 V short of off while clk is low and leaks about 1.6 uA from the rail at ff and 110 C with vdd at 1.08 V, while the pull-down holds the ln driver's gate within 3 mV of ground. These figures come from an ngspice run of the launch alone with clk held low (schematic, commit 665ab21), which is not one of the project's benches.
