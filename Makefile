@@ -54,24 +54,27 @@ delay ring: cosim layout
 		cp build/signoff/liras.sim.$@/spec/$@/$(CORNER)/$@.csv runs/$@_$(CORNER).csv; \
 		cat build/$@_$(CORNER).log; exit $$status
 
-# each block's shortest bench at the crossings of the specification's ranges
-CROSSINGS := ss_cold ff_hot_low ss_fast_passives ff_slow_passives
-CROSSING_BENCHES := mutex delay kstep switch
+# each block's shortest bench at the crossings of the specification's ranges,
+# one worker a corner
+CROSSINGS := ss_cold ff_hot_low ss_fast_passives ff_slow_passives ff_cold
+CROSSING_BENCHES := mutex delay kstep switch conv
 
-crossings: cosim
-	mkdir -p build runs
-	echo "corner,bench,row,value,unit,exit" > runs/crossings.csv
+crossings: cosim layout
+	mkdir -p build/crossings runs
 	for corner in $(CROSSINGS); do \
-		for bench in $(CROSSING_BENCHES) conv; do \
+		( rows=build/crossings/$$corner.csv; : > $$rows; \
+		  for bench in $(CROSSING_BENCHES); do \
 			at=""; test $$bench = conv && at="--at vin=1.32"; \
 			$(SIGNOFF) sim benches/crossings.toml $$bench --corner $$corner $$at \
 				--out build/crossings/$$corner.$$bench > build/crossings_$$corner.$$bench.log 2>&1; \
 			status=$$?; \
 			tail -n +2 build/crossings/$$corner.$$bench/spec/values.csv 2>/dev/null \
-				| awk -F, -v c=$$corner -v b=$$bench -v s=$$status '{print c "," b "," $$1 "," $$3 "," $$4 "," s}' >> runs/crossings.csv; \
-			grep -q "^$$corner,$$bench," runs/crossings.csv || echo "$$corner,$$bench,,,,$$status" >> runs/crossings.csv; \
-		done; \
-	done
+				| awk -F, -v c=$$corner -v b=$$bench -v s=$$status '{print c "," b "," $$1 "," $$3 "," $$4 "," s}' >> $$rows; \
+			grep -q "^$$corner,$$bench," $$rows || echo "$$corner,$$bench,,,,$$status" >> $$rows; \
+		  done ) & \
+	done; wait
+	{ echo "corner,bench,row,value,unit,exit"; \
+	  for corner in $(CROSSINGS); do cat build/crossings/$$corner.csv; done; } > runs/crossings.csv
 	cat runs/crossings.csv
 
 # one round at the slow corner, stage by stage; the first-cut rows of the

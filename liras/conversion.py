@@ -86,6 +86,21 @@ def timed_out(time, launches, vsense, start, end):
             f" vsense {level[0]:.4f} V at the first and {level[1]:.4f} V at the last")
 
 
+def won_widths(wave, conversion):
+    """Width at half swing of each won pulse that rises inside the conversion."""
+    time = wave.time
+    vdd = supply(wave)
+    rises = edges(time, wave["won"], vdd, "rise")
+    falls = edges(time, wave["won"], vdd, "fall")
+    widths = []
+    for rise in rises[(rises > conversion.start) & (rises < conversion.done)]:
+        after = falls[falls > rise]
+        if len(after) == 0:
+            raise MeasureError(f"the won pulse that rose at {rise * 1e9:.3f} ns never fell")
+        widths.append(after[0] - rise)
+    return np.array(widths)
+
+
 def sample_offset(wave, conversion):
     """vsense at the first launch minus the rail as the switch opens, at the last fall of sample
     before the conversion's start."""

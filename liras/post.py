@@ -1,23 +1,47 @@
 import argparse
 import os
+import re
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from .conversion import find_conversions, sample_offset
+from .conversion import find_conversions, sample_offset, won_widths
 from .measure import MeasureError, fit_k, local_k, mean_steps, relation_codes
 from .raw import RawError, read_raw
 
 VLOW_NOMINAL = 0.70
 CODE_RAILS = (0.85, 0.944, 1.038, 1.132, 1.226, 1.32)
+CONSTRAINT = Path(__file__).resolve().parent.parent / "flow" / "constraint.sdc"
+NUMBER = r"([0-9]*\.?[0-9]+(?:[eE][-+]?[0-9]+)?)"
 
 
 def show(name, value, digits=4):
     print(f"{name} = {value:.{digits}g}" if isinstance(value, float) else f"{name} = {value}")
 
 
-def conv(wave):
+def won_clock(path=CONSTRAINT):
+    """Period and high time in ns of the won clock that the logic's constraint defines."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise MeasureError(f"cannot read the constraint {path}: {error}") from error
+    lines = [line for line in text.splitlines()
+             if re.match(r"\s*create_clock\b", line) and re.search(r"-name\s+won\b", line)]
+    if len(lines) != 1:
+        raise MeasureError(f"{len(lines)} definitions of the won clock in {path}, one expected")
+    period = re.search(r"-period\s+" + NUMBER + r"(\s|$)", lines[0])
+    waveform = re.search(r"-waveform\s+\{\s*" + NUMBER + r"\s+" + NUMBER + r"\s*\}", lines[0])
+    if not period or not waveform:
+        raise MeasureError(f"no period or waveform in the won clock of {path}: {lines[0].strip()}")
+    period = float(period.group(1))
+    rise, fall = float(waveform.group(1)), float(waveform.group(2))
+    if not 0 <= rise < fall <= rise + period:
+        raise MeasureError(f"the won clock's waveform {{{rise} {fall}}} does not fit its period {period}")
+    return period, fall - rise
+
+
+def conv(wave, constraint=CONSTRAINT):
     conversions = find_conversions(wave)
     if len(conversions) != 1:
         raise MeasureError(f"{len(conversions)} conversions in a one-conversion run")
@@ -39,10 +63,23 @@ def conv(wave):
     show("vlow_sag_mv", (VLOW_NOMINAL - result.vlow_deciding) * 1e3)
     if len(result.k_rounds):
         show("k_mean", float(np.mean(result.k_rounds)))
-    if len(result.round_times):
-        show("round_mean_ns", float(np.mean(result.round_times)) * 1e9)
-        show("round_max_ns", float(np.max(result.round_times)) * 1e9)
-        show("round_min_ns", float(np.min(result.round_times)) * 1e9)
+    if len(result.round_times) == 0:
+        raise MeasureError("a conversion of one round has no round to time")
+    show("round_mean_ns", float(np.mean(result.round_times)) * 1e9)
+    show("round_max_ns", float(np.max(result.round_times)) * 1e9)
+    show("round_min_ns", float(np.min(result.round_times)) * 1e9)
+
+    # the logic's won clock against the ring's shortest round and narrowest pulse
+    widths = won_widths(wave, result)
+    if len(widths) == 0:
+        raise MeasureError("no won pulse in the conversion")
+    period, high = won_clock(constraint)
+    round_margin = float(np.min(result.round_times)) * 1e9 - period
+    high_margin = float(np.min(widths)) * 1e9 - high
+    show("won_high_min_ns", float(np.min(widths)) * 1e9)
+    show("won_period_margin_ns", round_margin)
+    show("won_high_margin_ns", high_margin)
+    show("won_clock_margin_ns", min(round_margin, high_margin))
 
 
 def codes(wave):

@@ -3,10 +3,10 @@ import pytest
 
 from liras import post
 from liras.conversion import find_conversions, sample_offset
-from liras.measure import MeasureError
+from liras.measure import MeasureError, edges
 from liras.raw import RawError, Waveform, read_raw
 
-from .synthetic import ideal_run, raw_header_only, write_binary_raw
+from .synthetic import ideal_run, raw_header_only, square, write_binary_raw
 
 NAMES = ["sample", "start", "done", "won", "xcore.xfront.clk", "xcore.vsense", "vlow_int", "vdd", "vrail",
          "valid", "invalid", "rail_src", "vlow_src"] + [f"code{bit}" for bit in range(8)]
@@ -213,3 +213,83 @@ def test_main_reads_the_run_folder(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert post.main(["conv"]) == 0
     assert figures(capsys)["code_error"] == 0
+
+
+def won_of_width(wave, width):
+    """The run with each won pulse rising where it did and lasting width seconds."""
+    rises = edges(wave.time, wave["won"], 1.2, "rise")
+    vectors = dict(wave.vectors)
+    vectors["won"] = square(wave.time, rises, width)
+    return Waveform(vectors)
+
+
+def constraint(tmp_path, line):
+    path = tmp_path / "constraint.sdc"
+    path.write_text("# create_clock -name won -period 9 -waveform {0 4}\n"
+                    "create_clock -name clk -period 50 [get_ports clk]\n" + line + "\n")
+    return path
+
+
+def test_won_clock_of_the_logic_constraint():
+    period, high = post.won_clock()
+    assert 0 < high < period < 5
+
+
+@pytest.mark.parametrize("line, period, high", [
+    ("create_clock -name won -period 1.9 -waveform {0 0.8} [get_ports won]", 1.9, 0.8),
+    ("create_clock -name won -period 2.25 -waveform {0.25 0.75} [get_ports won]", 2.25, 0.5),
+])
+def test_won_clock_reads_period_and_high_time(tmp_path, line, period, high):
+    assert post.won_clock(constraint(tmp_path, line)) == pytest.approx((period, high))
+
+
+@pytest.mark.parametrize("line", [
+    "",
+    "create_clock -name won -period 1.2 [get_ports won]",
+    "create_clock -name won -period x1.2 -waveform {0 0.6} [get_ports won]",
+    "create_clock -name won -period 1.2 -waveform {0.7 0.6} [get_ports won]",
+    "create_clock -name won -period 1.2 -waveform {0 1.3} [get_ports won]",
+    "create_clock -name won -period 1.2 -waveform {0 0.6} [get_ports won]\n"
+    "create_clock -name won -period 1.3 -waveform {0 0.6} [get_ports won]",
+])
+def test_won_clock_of_a_garbled_constraint_fails(tmp_path, line):
+    with pytest.raises(MeasureError, match="won clock"):
+        post.won_clock(constraint(tmp_path, line))
+
+
+def test_won_clock_without_the_constraint_fails(tmp_path):
+    with pytest.raises(MeasureError, match="cannot read"):
+        post.won_clock(tmp_path / "none.sdc")
+
+
+@pytest.mark.parametrize("line, round_margin, high_margin", [
+    ("create_clock -name won -period 1.9 -waveform {0 0.5} [get_ports won]", 0.1, 0.2),
+    ("create_clock -name won -period 1.8 -waveform {0 0.6} [get_ports won]", 0.2, 0.1),
+    ("create_clock -name won -period 2.2 -waveform {0 0.4} [get_ports won]", -0.2, 0.3),
+])
+def test_conv_won_clock_margins(tmp_path, capsys, line, round_margin, high_margin):
+    wave, _ = ideal_run([1.15], round_ns=2.0)
+    post.conv(won_of_width(wave, 0.7e-9), constraint(tmp_path, line))
+    printed = figures(capsys)
+    assert printed["round_min_ns"] == pytest.approx(2.0, abs=0.01)
+    assert printed["won_high_min_ns"] == pytest.approx(0.7, abs=0.01)
+    assert printed["won_period_margin_ns"] == pytest.approx(round_margin, abs=0.01)
+    assert printed["won_high_margin_ns"] == pytest.approx(high_margin, abs=0.01)
+    assert printed["won_clock_margin_ns"] == pytest.approx(min(round_margin, high_margin), abs=0.01)
+
+
+def test_conv_takes_the_narrowest_won_pulse(capsys):
+    wave, _ = ideal_run([1.15])
+    rises = edges(wave.time, wave["won"], 1.2, "rise")
+    vectors = dict(wave.vectors)
+    vectors["won"] = square(wave.time, rises, 0.9e-9) - square(wave.time, [rises[5] + 0.45e-9], 0.45e-9)
+    post.conv(Waveform(vectors))
+    assert figures(capsys)["won_high_min_ns"] == pytest.approx(0.45, abs=0.01)
+
+
+def test_conv_with_a_won_pulse_that_never_falls_fails():
+    wave, expected = ideal_run([1.15])
+    vectors = dict(wave.vectors)
+    vectors["won"] = np.where(wave.time > expected[0]["done"] - 3e-9, 1.2, wave.vectors["won"])
+    with pytest.raises(MeasureError, match="never fell"):
+        post.conv(Waveform(vectors))
