@@ -11,8 +11,8 @@ module logic_tb;
     localparam integer BenchClocks  = 1000;
     localparam real    VlowNominal  = 0.70;
     localparam real    RailSteady   = 1.038;
-    localparam real    RoundShortNs = 1.27;
-    localparam real    WonHighNs    = 0.68;
+    localparam real    RoundShortNs = 1.18;
+    localparam real    WonHighNs    = 0.58;
     localparam real    FirstWonNs   = 1.3;
     localparam real    LateDoneNs   = 0.2;
 
@@ -468,9 +468,9 @@ module logic_tb;
                 slot(RailSteady, Invalid, counts[index], 1'b1, -1, result);
         end
 
-        begin_case("rounds of 1.27 ns to the end of the window");
+        begin_case($sformatf("rounds of %.2f ns to the end of the window", RoundShortNs));
         drive_next(1000, RoundShortNs, DoneNone);
-        slot(RailSteady, Invalid, 236, 1'b1, -1, result);
+        slot(RailSteady, Invalid, 254, 1'b1, -1, result);
 
         begin_case("50 rounds without done");
         drive_next(50, RoundShortNs, DoneNone);

@@ -5,10 +5,11 @@ source /opt/signoff/sdc.tcl
 # bench clock, 20 MHz
 create_clock -name clk -period 50 [get_ports clk]
 
-# The won period is the shortest round measured on transistors (fast corner, 1.32 V rail,
-# conv bench on the drawn and extracted front end). won is high for about 0.68 ns of it
-# (ring bench at fast, narrowest won pulse 679 ps).
-create_clock -name won -period 1.27 -waveform {0 0.68} [get_ports won]
+# won runs at the shortest clk-to-clk round and its narrowest pulse over the supply and
+# temperature ranges, both at ff, 1.32 V and 0 C with a 1.32 V rail (1.185 and 0.583 ns,
+# conv bench on the extracted front, make crossings). The won_clock row holds the ring to
+# these figures at each corner.
+create_clock -name won -period 1.18 -waveform {0 0.58} [get_ports won]
 
 # done rises at most once a slot and clocks the done flag alone.
 create_clock -name done -period 500 [get_ports done]

@@ -65,4 +65,4 @@ def test_bench_run_on_the_committed_fit(tmp_path, monkeypatch, capsys):
     assert logic.main(["bench"]) == 0
     assert capsys.readouterr().out.splitlines() == ["failures = 0"]
     log = (tmp_path / "logic_tb.log").read_text()
-    assert "slot 128 rounds of 1.27 ns: code 128, valid 0, invalid 1" in log
+    assert "slot 128 rounds of 1.18 ns: code 128, valid 0, invalid 1" in log
