@@ -9,8 +9,9 @@ the revised plan in the request mask, the won latch and the clk condition
 (doc/front_end.rst), and that change was reviewed by itself (cases 16 and
 17). A third review of the design as it had landed (cases 18 to 26) led to
 the energy plan (doc/energy.rst), which was reviewed by itself (cases 27 to
-36), and so was the launch predriver that it brought (cases 37 and 38). The
-tables keep each case with the test or run that covers it. Where that test
+36), and so was the launch predriver that it brought (cases 37 and 38).
+Case 39 was found later on the design as it had landed. The tables keep each
+case with the test or run that covers it. Where that test
 has not been built or run yet, they say so.
 
 Plan review
@@ -93,11 +94,14 @@ Plan review
      - major
      - 8 bits with no saturation, prescaler timed at the shortest round.
      - flow/run.sh routes the controller and counter with the stock flow,
-       with won constrained at 1.27 ns, the shortest round of a conversion at
-       the fast corner on transistors, and the upper bits on a four-round
-       multicycle. ``make logic`` gives a setup slack of 0.154 ns at slow and
-       0.440 ns at fast, a hold slack of 0.247 and 0.104 ns, and no routing
-       violation (rows flow_setup_slack, flow_hold_slack and flow_violations).
+       with won constrained at 1.18 ns and high 0.58 ns, the shortest round
+       and narrowest won pulse of a 1.32 V conversion on transistors over the
+       stated ranges (ff, 1.32 V, 0 C), and the upper bits on multicycles.
+       ``make logic`` on 05cf81c gives a setup slack of 0.098 ns at slow and
+       0.379 ns at fast outside the borrowing latch capture_hold, a hold
+       slack of 0.180 and 0.066 ns, and no routing violation (rows
+       flow_setup_slack, flow_hold_slack and flow_violations). The row
+       won_clock holds the ring to that clock at every corner.
    * - 8
      - A rail that droops below the held vsense turns on the switch's PMOS.
      - major
@@ -362,8 +366,9 @@ was changed as the fix column says.
      - Covered by
    * - 27
      - The counter's gates were costed as a latch transparent while won is
-       high. Such a gate passes an extra edge at the shortest round (1.27 ns,
-       won high 0.68 ns), and 234 of 236 counts came out wrong.
+       high. Such a gate passes an extra edge at the shortest round (1.18 ns,
+       won high 0.58 ns), and every carry case of the logic bench counts
+       wrong.
      - critical
      - Each counter gate's latch is transparent while its input clock is low
        and holds the enable through the high phase, as the RTL already had.
@@ -471,3 +476,22 @@ sound, and both ln edges faster than before at every corner it ran.
      - minor
      - The comment gives the measured gain of about 0.2 ns.
      - The review's own runs; the trace bench records one slow round.
+
+Later findings
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 39
+     - won was constrained at the mean round at fast, 1.27 ns and high
+       0.68 ns. The ring gives 1.185 and 0.583 ns at ff, 1.32 V, 0 C.
+     - minor
+     - won constrained at 1.18 ns, high 0.58 ns.
+     - Row won_clock; runs/crossings.csv.

@@ -104,7 +104,7 @@ The code register then holds until the next capture.
 
 A missing Vlow leaves the reference chain without an edge, so done never
 rises and the slot is flagged invalid. A time-out is therefore the end of the
-window without done, not a separate state. The window holds at most 236
+window without done, not a separate state. The window holds at most 254
 rounds of the shortest round, so the 8-bit count cannot wrap.
 
 Enable and reset
@@ -243,9 +243,12 @@ derate applies at both corners.
      - 50 ns
      - bench clock
    * - won
-     - 1.27 ns, high 0.68 ns
-     - shortest round of a 1.32 V conversion at the fast corner (conv bench,
-       extracted front), narrowest won pulse of the ring bench at fast
+     - 1.18 ns, high 0.58 ns
+     - shortest clk-to-clk round and narrowest won pulse of a 1.32 V
+       conversion over the supply and temperature ranges, both at ff, 1.32 V
+       and 0 C (1.185 and 0.583 ns, conv bench on the extracted front with
+       won loaded as routed, ``make crossings`` on 05cf81c); the row won_clock
+       holds the ring to them at every corner
    * - done
      - 500 ns
      - rises at most once a slot
@@ -284,9 +287,9 @@ meets its gating check with about 23 ns to spare. The worst setup slack of
 the flow is therefore 0 ns at both corners. The table gives the worst slack of
 each other kind of path.
 
-``signoff sim signoff/liras.toml flow --out build/sim/flow`` (flow/run.sh,
-CORNERS slow and fast, one OpenSTA session per corner on the routed design
-with its extracted parasitics) gave, on commit c450d62:
+``make logic`` (flow/run.sh through ``signoff sim``, CORNERS slow and fast,
+one OpenSTA session per corner on the routed design with its extracted
+parasitics) gave, on commit 05cf81c:
 
 .. list-table::
    :header-rows: 1
@@ -297,18 +300,19 @@ with its extracted parasitics) gave, on commit c450d62:
    * - Worst setup slack, at capture_hold (borrowing)
      - 0 ns
      - 0 ns
-   * - Worst setup slack of every other path
-     - 0.176 ns (prescale[0] to the first gate's latch)
-     - 0.438 ns (the first gate's latch to its AND gate)
+   * - Worst setup slack of every other path (prescale[1] to the first
+       gate's latch)
+     - 0.098 ns
+     - 0.379 ns
    * - Gating check of capture_hold at its OR gate
-     - 23.649 ns
-     - 24.438 ns
-   * - Worst hold slack (enable_sync[1] to sample)
-     - 0.157 ns
-     - 0.058 ns
+     - 23.682 ns
+     - 24.448 ns
+   * - Worst hold slack
+     - 0.180 ns (enable_sync[1] to sample)
+     - 0.066 ns (reset_sync[1] to code[0])
    * - Pulse width slack
-     - 0.304 ns
-     - 0.476 ns
+     - 0.259 ns
+     - 0.450 ns
 
 The router reported no violation. The block has 121 cells without fillers in
 3890 um\ :sup:`2` of core.
@@ -412,11 +416,11 @@ model.
      - code 0, valid
    * - missing Vlow, dead rail with missing Vlow
      - time-out, invalid
-   * - 3, 4, 15, 16, 63, 64, 127 and 128 rounds of 1.27 ns, won high 0.68 ns
+   * - 3, 4, 15, 16, 63, 64, 127 and 128 rounds of 1.18 ns, won high 0.58 ns
      - that code, valid below 128
-   * - rounds of 1.27 ns to the end of the window, no done
-     - code 236, invalid
-   * - 50 rounds of 1.27 ns, no done
+   * - rounds of 1.18 ns to the end of the window, no done
+     - code 254, invalid
+   * - 50 rounds of 1.18 ns, no done
      - code 50, invalid
    * - 127 rounds of 2.34 ns, done 0.2 ns before start falls
      - code 127, valid
@@ -441,10 +445,11 @@ runs the Verilator build in ngspice with stand-in rounds and checks the slot
 timing, idle and wake-up, and each code 10 ns before and 20 ns after its
 capture edge.
 
-On commit c450d62 ``python3 -m liras.logic bench`` gives failures = 0 and
-``python3 -m liras.logic reset`` gives unknown_outputs = 0, each well under a
-second of CPU time. The planted fault counter_gate_open, applied to a copy,
-fails 64 checks of the logic bench, with codes near twice the rounds. ``make
+On commit 05cf81c ``python3 -m liras.logic bench`` gives failures = 0 and
+``python3 -m liras.logic reset`` gives unknown_outputs = 0 (``make logic``),
+each well under a second of CPU time. The planted fault counter_gate_open,
+applied to a copy of that commit, fails 64 checks of the logic bench, with
+codes near twice the rounds. ``make
 smoke`` gives cosim_failures = 0. On transistors, ``signoff sim
 signoff/liras.toml conv --corner typ --at vin=1.15`` on commit bf15db0 reads
 code 64 one clock after start falls, with code_error 0.

@@ -65,7 +65,7 @@ Other figures:
 - With vdd at 0 and the rail at 1.32 V the rail draws 0.9 nA at typical and 117 nA at fast. While vdd ramps over 1 us, the ln driver conducts briefly near vdd 0.7 V, with a peak of 193 uA at typical and 373 uA at fast (`make powerup` on 665ab21, runs/powerup.csv).
 - The split of the crossing variance by device (runs/crossing_split.csv, on 2b79baf) puts most of it on the shifters' set devices and the stage-1 PMOS (doc/failures/crossing-split.rst).
 - The noise of the crossing is an estimate from .noise at each stage's switching point, not a transient figure, because ngspice has no periodic noise analysis: 0.34 to 1.62 mV rms (`python3 -m liras.noise`, schematic, typical, the MUTEX and the launch left out, before the launch change).
-- The records of `make corners`, `make post`, `make trace`, `make delay`, `make ring` and `make crossings` in runs/ predate the launch change and were not run again; runs/README.md names the commit of each.
+- The records of `make corners`, `make post`, `make trace`, `make delay` and `make ring` in runs/ predate the launch change and were not run again; runs/README.md names the commit of each.
 
 ## Set-up
 
