@@ -106,5 +106,6 @@ Hazards
   reaches the mask, far longer.
 - start low forces clk low through a PMOS on clk_b, whatever the state of
   the MUTEX.
-- A dead rail leaves ln low and vsense near zero: the reference request
-  wins at once, done is set, and clk stays high until start falls.
+- A dead rail leaves ln low, so the reference request stands before start
+  and done follows gb while start is low. done is high when the slot begins
+  and never rises in it, so the slot times out and is flagged invalid.

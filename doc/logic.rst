@@ -85,10 +85,11 @@ of clk or in reset, and the schedule does not depend on done.
      - 500 ns
      - edge 0 of the next slot, or the controller idles
 
-done clocks a one-bit flag and passes no synchroniser. start low holds the
-core's done latch and won latch reset, so done and won are quiet for a whole
-clock before the capture on edge 9, and no register samples a moving input.
-The code register then holds until the next capture.
+done clocks a one-bit flag and passes no synchroniser. For a rail within
+0.85 to 1.32 V, start low holds the core's done latch and won latch reset, so
+done and won are quiet for a whole clock before the capture on edge 9, and no
+register samples a moving input. The code register then holds until the next
+capture.
 
 .. list-table::
    :header-rows: 1

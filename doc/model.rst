@@ -23,10 +23,11 @@ While sample is high, vsense follows vrail. Each round starts with a launch, and
 The first round that the sense chain loses raises done, which holds until start falls. The first
 launch follows start by t_first. Cp(v) and t_round(v) are quadratics in vsense.
 
-Bad inputs follow the circuit. A chain whose supply lies below chain_min delivers no edge. With the
-rail that low the launch is unpowered, so ln stays low, both first stages conduct, and only the
-reference chain can request: a dead rail gives code 0 and done. A missing Vlow leaves the reference
-chain without an edge, so the ring stops with won high after the first round and done never rises.
+Most bad inputs follow the circuit. A chain whose supply lies below chain_min delivers no edge.
+With the rail that low the launch is unpowered, so ln stays low, both first stages conduct, and
+only the reference chain can request. The model gives a dead rail code 0 and done, while the
+transistors time the slot out and flag it invalid. A missing Vlow leaves the reference chain
+without an edge, so the ring stops with won high after the first round and done never rises.
 The controller then times the conversion out and flags it invalid. A rail of about 0.40 V at the
 slow corner times out on transistors, where the model gives code 0 (signoff/pending,
 rail_below_vlow).

@@ -18,6 +18,10 @@ POWER_FIGURES = ("total_uw", "vdd_uw", "rail_uw", "vlow_uw", "slot_energy_pj", "
 CODE_FIGURES = tuple(f"code_{rail * 1000:.0f}mv" for rail in CODE_RAILS)
 DPI = 100
 
+# A locked row whose figure leaves out a share that a project row adds: its verdict
+# names what it was met on and gives the project row's figure and verdict beside it.
+SHARED_ROWS = {"power": ("power_with_logic", "by the transistors alone", "with the routed logic")}
+
 # netlist behind each bench's figures; a figure name overrides its bench
 SOURCES = {
     "conv": "extracted front", "codes": "extracted front", "crossing": "extracted front",
@@ -177,6 +181,21 @@ def row_table(rows, figures, verdicts):
     return "\n".join(lines)
 
 
+def shared_verdicts(rows, figures, verdicts, pending):
+    """Verdict cell of each row, with the whole row beside a row that leaves out a share."""
+    units = {row["name"]: row.get("unit", "") for row in rows}
+    cells = {name: verdict + (", pending" if name in pending else "") for name, verdict in verdicts.items()}
+    for name, (whole, alone, added) in SHARED_ROWS.items():
+        if name not in verdicts:
+            continue
+        if whole not in verdicts:
+            raise DatasheetError(f"row {name} is given without its whole row {whole}")
+        figure = ", ".join(fmt(value) for value in figures[whole].values())
+        cells[name] = (f"{verdicts[name]} {alone}; {figure} {units[whole]} {added}, {verdicts[whole]} "
+                       f"({whole})")
+    return cells
+
+
 def source(figure):
     bench = figure.split(".")[0]
     if figure not in SOURCES and bench not in SOURCES:
@@ -203,8 +222,7 @@ def collect(values_path, config, runs):
                         ("stretch_rows", lambda row: row.get("stretch")),
                         ("project_rows", lambda row: not row["locked"])):
         fields[key] = row_table([row for row in rows if wanted(row)], figures,
-                                {name: verdict + (", pending" if name in pending else "")
-                                 for name, verdict in verdicts.items()})
+                                shared_verdicts(rows, figures, verdicts, pending))
     for name, by_corner in figures.items():
         fields[f"{name}_verdict"] = verdicts[name]
         fields.update({f"{name}_{corner}": fmt(value) for corner, value in by_corner.items()})

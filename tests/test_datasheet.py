@@ -261,3 +261,32 @@ def test_the_repository_template_has_every_figure():
     for name in ("commit", "specification_rows", "project_rows", "total_with_logic_uw", "logic_port_nets_uw",
                  "rail_peak_ua_fast", "vdd_at_peak_v_slow", "power_with_logic_verdict"):
         assert name in fields
+
+
+def add_power_row(project, total):
+    limits = project / "signoff" / "limits.toml"
+    limits.write_text(limits.read_text() + '\n[[spec]]\nname = "power"\nfigure = "power.total_uw"\nmax = 60\n'
+                      'unit = "uW"\ncorners = ["typ"]\nabout = "Power"\n')
+    values = project / "spec" / "values.csv"
+    values.write_text(values.read_text() + f"power,typ,{total},uW,schematic\n")
+    table = project / "spec" / "table.md"
+    table.write_text(table.read_text() + f"| Power | at most 60 | {total} | uW | typ | {total} | {total} | "
+                                          f"{'met' if total <= 60 else 'missed'} on the schematic |\n")
+
+
+@pytest.mark.parametrize("total, verdict", [(49.8168, "met"), (61.5, "missed")])
+def test_the_power_row_gives_the_whole_ip_beside_it(project, total, verdict):
+    add_power_row(project, total)
+    assert build(project) == 0
+    lines = (project / "doc" / "datasheet.md").read_text().splitlines()
+    assert (f"| Power | uW | at most 60 | {datasheet.fmt(total)} |  |  | {verdict} by the transistors alone; "
+            "99.71 uW with the routed logic, missed (power_with_logic) | power, row power | extracted front |") in lines
+
+
+def test_the_power_row_without_the_whole_ip_row_fails(project, capsys):
+    add_power_row(project, 49.8168)
+    top = project / "signoff" / "top.toml"
+    top.write_text(top.read_text().split("[[spec]]")[0])
+    values = project / "spec" / "values.csv"
+    values.write_text(values.read_text().replace("power_with_logic,typ,99.7058,uW,schematic\n", ""))
+    assert_writes_nothing(project, capsys, "row power is given without its whole row power_with_logic")

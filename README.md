@@ -33,7 +33,7 @@ The figures below come from that sign-off run (`signoff run signoff/liras.toml` 
 | MUTEX grant, requests 1 ps apart | 600 ps | 277 ps | 552 ps | 186 ps | mutex (schematic) |
 | MUTEX glitch | 0.12 V | 0.036 V | 0.032 V | 0.039 V | mutex (schematic) |
 | Crossing minus 0.70 V, mean and 3 sigma | 20 mV | 18.3 mV over 30 samples (mean 0.37, sigma 5.99) | | | crossing |
-| Power at 2 MS/s, 1.2 V rail, transistors | 60 uW (typ) | 50.3 uW (25.2 pJ a slot) | | | power |
+| Power at 2 MS/s, 1.2 V rail | 60 uW (typ) | 50.3 uW (25.2 pJ a slot), met by the transistors alone; 104.9 uW with the routed logic, missed (power_with_logic) | | | power |
 | Model code minus transistor code at a 1.2 V rail | 2 codes | -1 (70 against 71) | -1 (82 against 83) | -1 (60 against 61) | model |
 | Failed checks of the logic bench, unknown outputs after reset | 0 | 0, 0 | | | logic, reset (RTL) |
 | Worst setup and hold slack of the routed logic, slow and fast with a 5 % derate | 0 ns | 0 ns (setup, a latch that borrows by design, doc/logic.rst), 0.058 ns (hold) | | | flow |

@@ -169,6 +169,6 @@ The rail may droop after it is sampled. Droops of more than 100 mV below the hel
 
 A rail that rises after the switch has opened pulls vsense up through the switch. The case is open and stands in signoff/pending (switch_rail_rise) with its figure.
 
-A rail at or below vlow gives code 0 and done in the first round, and so does a dead rail (0 V), because with the launch unpowered ln stays low. At the slow corner a rail of about 0.40 V leaves ln too low to launch the reference chain, so the conversion times out and is flagged invalid instead (design review, case 16, schematic). A missing vlow stops the reference chain, so the conversion times out and is flagged invalid. Codes of 128 and above are flagged invalid.
+A dead rail (0 V) is flagged invalid. With the launch unpowered, done follows gb while start is low and does not rise in the slot, so the slot times out with code 0 (`signoff sim signoff/liras.toml conv --corner typ --at vin=0` on commit 22c42ab, extracted front). On the model a rail below vlow gives code 0 and done in the first round (logic bench, 0.5 V), and the project's benches take no rail between 0 V and vlow on transistors. At the slow corner a rail of about 0.40 V leaves ln too low to launch the reference chain, so the conversion times out and is flagged invalid instead (design review, case 16, schematic). A missing vlow stops the reference chain, so the conversion times out and is flagged invalid. Codes of 128 and above are flagged invalid.
 
 The launch's predriver pull-up is the one PMOS on the rail whose gate is driven from the core domain. With the rail 0.24 V above vdd it stands 0.24 V short of off while clk is low and leaks about 1.6 uA from the rail at ff and 110 C with vdd at 1.08 V, while the pull-down holds the ln driver's gate within 3 mV of ground. These figures come from an ngspice run of the launch alone with clk held low (schematic, commit 665ab21), which is not one of the project's benches.
