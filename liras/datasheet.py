@@ -192,7 +192,7 @@ def shared_verdicts(rows, figures, verdicts, pending):
             raise DatasheetError(f"row {name} is given without its whole row {whole}")
         figure = ", ".join(fmt(value) for value in figures[whole].values())
         cells[name] = (f"{verdicts[name]} {alone}; {figure} {units[whole]} {added}, {verdicts[whole]} "
-                       f"({whole})")
+                       f"({whole})" + (", pending" if name in pending else ""))
     return cells
 
 

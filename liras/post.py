@@ -65,18 +65,20 @@ def conv(wave, constraint=CONSTRAINT):
         show("k_mean", float(np.mean(result.k_rounds)))
     if len(result.round_times) == 0:
         raise MeasureError("a conversion of one round has no round to time")
+    shortest = float(np.min(result.round_times)) * 1e9
     show("round_mean_ns", float(np.mean(result.round_times)) * 1e9)
     show("round_max_ns", float(np.max(result.round_times)) * 1e9)
-    show("round_min_ns", float(np.min(result.round_times)) * 1e9)
+    show("round_min_ns", shortest)
 
     # the logic's won clock against the ring's shortest round and narrowest pulse
     widths = won_widths(wave, result)
     if len(widths) == 0:
         raise MeasureError("no won pulse in the conversion")
+    narrowest = float(np.min(widths)) * 1e9
     period, high = won_clock(constraint)
-    round_margin = float(np.min(result.round_times)) * 1e9 - period
-    high_margin = float(np.min(widths)) * 1e9 - high
-    show("won_high_min_ns", float(np.min(widths)) * 1e9)
+    round_margin = shortest - period
+    high_margin = narrowest - high
+    show("won_high_min_ns", narrowest)
     show("won_period_margin_ns", round_margin)
     show("won_high_margin_ns", high_margin)
     show("won_clock_margin_ns", min(round_margin, high_margin))

@@ -290,3 +290,13 @@ def test_the_power_row_without_the_whole_ip_row_fails(project, capsys):
     values = project / "spec" / "values.csv"
     values.write_text(values.read_text().replace("power_with_logic,typ,99.7058,uW,schematic\n", ""))
     assert_writes_nothing(project, capsys, "row power is given without its whole row power_with_logic")
+
+
+def test_a_pending_power_row_keeps_its_mark(project):
+    add_power_row(project, 61.5)
+    pending = project / "signoff" / "pending"
+    pending.write_text(pending.read_text() + "top:spec:power  61.5 uW against 60 uW\n")
+    assert build(project) == 0
+    lines = (project / "doc" / "datasheet.md").read_text().splitlines()
+    assert ("| Power | uW | at most 60 | 61.5 |  |  | missed by the transistors alone; 99.71 uW with the routed logic, "
+            "missed (power_with_logic), pending | power, row power | extracted front |") in lines
